@@ -1,0 +1,44 @@
+IVERILOG ?= iverilog
+PYTHON   ?= python3
+BUILD    := build
+VENV     := $(BUILD)/venv
+
+.PHONY: all rtl venv test convert tables cdac clean
+
+all: rtl
+
+# logic for d_cosim
+rtl: $(BUILD)/rtl/baira_sar.vvp
+
+$(BUILD)/rtl/baira_sar.vvp: rtl/baira_sar.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $<
+
+# python packages
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# tests
+test: venv rtl
+	$(VENV)/bin/python -m pytest -q tests
+	yosys -q -p "read_slang rtl/baira_sar.sv; synth -top baira_sar; check -assert"
+
+# eight inputs at typical, codes and power
+convert: venv rtl
+	signoff sim signoff/baira.toml convert_typical --corner typical
+
+# generated sources, rerun by hand after a change of kit or sizing
+tables: venv
+	$(VENV)/bin/python sizing/gmid.py
+	$(VENV)/bin/python sizing/logic_delay.py
+	$(VENV)/bin/python sizing/switches.py
+
+cdac:
+	$(PYTHON) spice/cdac_netlist.py
+
+clean:
+	rm -rf $(BUILD)

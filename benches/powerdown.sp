@@ -1,0 +1,31 @@
+BAIRA analog supply current in power-down
+.include $ROOT/spice/baira_adc.spice
+.include $ROOT/benches/sources.spice
+
+* supplies and references
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+VRH vrh_src 0 1.0
+VRF vrf_src 0 0.3
+VRL vrl_src 0 0.2
+VCM vcm_src 0 0.7
+VINN vinn_src 0 0.2
+
+* power-down raised at the start and held, clock running
+VPD pd_src 0 pwl(0 0 1n {vddd})
+VSIG signal 0 0.6
+
+XBENCH signal vinn_src pd_src vrh_src vrf_src vrl_src vcm_src
++ data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 range valid
++ vdda vddd 0 bench_converter
+
+* the current is read from the transient once the clock has set every node
+.tran 0.5n 1u
+.control
+save i(vdda)
+run
+meas tran i_vdda avg i(vdda) from=0.5u to=1u
+let supply = -i_vdda*1e6
+echo "supply_ua = $&supply"
+.endc
+.end

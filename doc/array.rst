@@ -1,0 +1,148 @@
+Capacitor arrays and switches
+=============================
+
+The P array holds 512 cap_cmim units of 10 fF in groups of 256, 128, 64, 32,
+16, 8, 4, 2 and 1 units and one dummy unit, with the top plate (PLUS) on TOPP
+and one bottom-plate net a group (BP8 to BP0, BPD). The N array is the same
+512 units on TOPN with every bottom plate on BN. Every unit is its own
+instance, 2.53 um square (10.0 fF at typical, 11.0 fF at slow_cold). The
+netlist spice/baira_cdac.spice is typed out by spice/cdac_netlist.py, which
+also places the estimated wire loads.
+
+Each P group has a baira_bitswitch that puts its bottom plate on VINP, VREFH
+or VRL. baira_sampler holds both top plates on VCM and puts BN on VINN or VRL.
+baira_refsel feeds VREFH from VRH in the coarse range and from VRF otherwise.
+Every control arrives at VDDD levels and is decoded on VDDA inside the cell.
+
+Cells
+-----
+
+===============  ==========================================================  ==========================================
+Cell             Ports                                                       Parameters
+===============  ==========================================================  ==========================================
+baira_cdac       TOPP TOPN BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD BN VSS    none
+baira_bitswitch  BP VINP VREFH VRL SMP HI VDDA VSS                           wn_in wp_in wn_hi wp_hi wn_lo wd
+baira_sampler    TOPP TOPN VCM VINN VRL BN TOP SMP VDDA VSS                  none
+baira_refsel     VREFH VRH VRF COARSE VDDA VSS                               none
+===============  ==========================================================  ==========================================
+
+=========================  ===================================================
+Control                    Switch that is on
+=========================  ===================================================
+SMP high                   TG from BP to VINP, TG from BN to VINN
+SMP low, HI high           TG from BP to VREFH
+SMP low, HI low            NMOS from BP to VRL
+SMP low                    NMOS from BN to VRL
+TOP high                   TGs from TOPP and TOPN to VCM
+COARSE high                PMOS from VREFH to VRH
+COARSE low                 NMOS from VREFH to VRF
+=========================  ===================================================
+
+Switch sizes
+------------
+
+Every switch is at the minimum length of 0.13 um. The sizes come from
+sizing/switches.py, which sweeps the on-resistance of sg13_lv devices from 0.2
+to 1.0 V at the three corners (sizing/tables/switch_ron.csv) and writes the
+chosen sizes to sizing/tables/switch_sizes.csv and
+sizing/tables/bitswitch_groups.csv.
+
+The sampling gate sets the largest devices. At slow_cold the nmos and the pmos
+are both near threshold at 0.575 V, where one micron of each gives 52.7 kOhm
+together, so the gates of the whole array total 128 um of each. With the
+1 kOhm source, the 100 Ohm VCM source, the 250 Ohm top switch and 6.22 pF of
+array and buses, this gives an estimated time constant of 11.0 ns. A small
+group keeps at least the width-to-load ratio of the 256-unit group, because
+its 20 fF bus trunk is larger than its units.
+
+=====  =====  =============  =============  =====  ====
+Group  Units  wn_in, wp_in   wn_hi, wp_hi   wn_lo  wd
+=====  =====  =============  =============  =====  ====
+8      256    64.0           7.7            5.15   0.65
+7      128    32.25          3.85           2.6    0.35
+6      64     16.35          1.95           1.3    0.3
+5      32     8.4            1.0            0.65   0.3
+4      16     4.4            0.5            0.35   0.3
+3      8      2.45           0.3            0.3    0.3
+2      4      1.45           0.3            0.3    0.3
+1      2      0.95           0.3            0.3    0.3
+0      1      0.7            0.3            0.3    0.3
+D      1      0.7            0.3            0.3    0.3
+=====  =====  =============  =============  =====  ====
+
+Widths are in um. The reference gate and the VRL nmos are sized for about
+500 Ohm on the 256-unit group at slow_cold, far below what the 35 ns settling
+needs, and scale with the units down to the 0.3 um floor.
+
+The top switch is a 49 um pmos with a 1 um nmos (250 Ohm at 0.7 V and
+slow_cold, budget 300 Ohm). Both sides are driven from the same two gate nets,
+so the charge injected when the top plates open is common to TOPP and TOPN.
+The nmos is kept small because it leaks charge off TOPP while the range cycle
+holds that plate near 0 V at fast_hot. The N array uses a 4 um nmos to VRL
+and a TG of 4 um nmos and 1 um pmos to VINN, both near 350 Ohm at 0.2 V.
+The reference selector has a 32 um pmos to VRH and a 24 um nmos to VRF, about
+100 Ohm each at slow_cold, because it carries the current of every group.
+
+Drivers
+-------
+
+Each switch has its own break-before-make driver. The enable of a switch is
+a NOR of its decoded request and the nmos gate nets of the other switches of
+the cell, and the pmos gate of a TG falls one inverter ahead of the nmos gate
+rises, so a switch turns on only after the other ones are off. Only the
+driver devices that turn a switch off are sized with the group (wd); the
+turn-on devices stay at the minimum, which slows the make edge and leaves
+less leakage in power-down.
+
+Logic nmos are at the minimum length, because at fast_hot an off nmos leaks
+about 0.5 nA whatever its width and its leakage rises with length
+(sizing/tables/switch_leakage.csv). Logic pmos are at 0.3 um.
+
+Estimated wire loads
+--------------------
+
+===============  ===================  =====================================================
+Net              Load to VSS          Reason
+===============  ===================  =====================================================
+TOPP, TOPN       150 fF each          top-plate grid on TopMetal1 and the run to the comparator
+BP8 to BPD       20 fF + 0.8 fF/unit  bus trunk, and the Metal5 plate and branch of each unit
+BN               610 fF               the same estimate over the 512 units on one net
+===============  ===================  =====================================================
+
+With the comparator's 0.25 pF gate and the top switch, the measured
+attenuation of 0.924 at typical gives 0.42 pF on each top plate, within the
+0.65 pF budget.
+
+Measured figures
+----------------
+
+Schematic, dac_settling (design deck benches/dac_settling.sp, private
+configuration build/dev/array.toml), with the bench source impedances, kit
+buffers on the controls and 0.25 pF on each top plate. The sampling error is
+the difference of bottom and top plate against VINP minus VCM at the source,
+just before the top plates open, for a 0.8 V step to 1.0 V and for a step to
+0.575 V with the 256-unit group coming from VRH. Settling is read 35 ns after
+the rising edge, against the end of the cycle, in LSB of that range.
+
+====================================  ========  =========  ========  ==========
+Figure                                typical   slow_cold  fast_hot  Budget
+====================================  ========  =========  ========  ==========
+Sampling time constant (ns)           7.78      11.16      6.84      12
+Sampling error, worst group (LSB)     0.006     0.028      0.024     0.25
+MSB settling, coarse (LSB)            0.0002    0.0001     0.001     0.25
+MSB settling, fine (LSB)              0.001     0.001      0.007     0.25
+Range cycle settling (fine LSB)       0.002     0.002      0.033     0.25
+TOPP at the end of the range cycle    0.058 V   0.053 V    0.065 V
+Highest TOPP, cycles 3 and 4          0.766 V   0.757 V    0.774 V
+Attenuation                           0.924     0.930      0.916
+====================================  ========  =========  ========  ==========
+
+The analog supply current of the ten bottom-plate switches, the sampler and
+the reference selector in power-down (TOP high, SMP, HI and COARSE low) is
+111 nA at fast_hot, from a transient in a private leakage deck: 96 nA for the
+bottom-plate switches, 7.5 nA for the sampler and 7.8 nA for the reference
+selector. Power-down leakage was not run at the other corners.
+
+The deck takes about 50 s of CPU at each corner on this machine. The solver
+tolerance is reltol = 1e-4, so figures below a few microvolts are at the
+resolution of the run. No run with mismatch was made.

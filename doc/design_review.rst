@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was read against the specification before design work started, by
+working concrete cases through it. The table keeps each fault that was shown
+with a failing case, its fix, and the bench or run that covers it. Rows marked
+pending are covered by a bench that does not exist yet and stand in the
+pending list of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Power-down at fast_hot with the bench still pushing 5 uA into IBIAS: the
+       current either counts against the 2 uA limit or hides the largest draw
+     - serious
+     - IBIAS is opened by a series switch driven by PDA and the mirror gates are
+       pulled to VSS. The bench feeds IBIAS from a kit pmos output device on
+       VDDA, so the bias current is VDDA current in the power and power-down rows
+     - powerdown bench (powerdown_current), convert_typical (power)
+   * - A planted power-down fault that leaves only the preamp tail's gate out
+       moves VDDA current by nanoamperes and can't fail its row
+     - serious
+     - The planted slip is the IBIAS series switch left out of the bias cell
+     - the [[fault]] entry on powerdown_current, once that row is met
+   * - Coarse codes 0 to 63 never occur, so a missing-code count over 0 to 511
+       reads 64 by construction
+     - serious
+     - The code-density script judges fine codes 1 to 511 and coarse codes 64
+       to 510
+     - pending: model bench and its script tests
+   * - Model agreement fails on noise alone near a transition
+     - serious
+     - The agreement compares the model with its noise and kT/C off
+     - pending: agreement bench
+   * - Offset budget: a pair of 10 um2 devices alone gives 1.93 mV sigma at the
+       input
+     - serious
+     - Input devices of 24 um2 or more, latch sigma over preamp gain 0.8 mV or
+       less, top-plate parasitic budget 0.65 pF, converter sigma 1.6 mV
+     - offset bench (16 samples at three corners), comparator bench (sigma)
+   * - Bench inputs on code transitions make the subtracted reference error
+       0 or -1 by chance
+     - minor
+     - Inputs at code centres, given as voltages
+     - convert, convert_typical
+   * - Comparator noise budget not referred to the input
+     - minor
+     - 120 uV rms at the comparator input, and the model divides the .noise
+       estimate by the measured attenuation
+     - pending: model bench (dynamic_range)
+   * - Bias wake-up of 130 ns slewing plus 50 ns settling at slow_cold
+     - minor
+     - Budget of 250 ns, still ahead of the range decision 290 ns or more after
+       release
+     - convert bench at slow_cold (wake_conversion)
+   * - Power-down levels of the internal controls contradicted each other
+     - minor
+     - One table of the level of each control in power-down
+     - pending: logic bench
+   * - CI time rested on an estimate of the CPU time of one clock cycle
+     - minor
+     - One whole-converter cycle is timed and recorded, the comparator ramp is
+       short and the offset deck starts from the power-down state
+     - the CPU times in the README

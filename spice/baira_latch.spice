@@ -1,0 +1,54 @@
+* strongarm latch of the baira comparator with its clock gate and output latch
+
+.subckt baira_latch INP INN CLK LEN DEC VDDA VSS
+
+* clock gate, lclk = len and not clk
+* the nor keeps its output still while len is low, so a running clock draws nothing from vdda
+XLENN LENB LEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XLENP LENB LEN VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XNORN1 GATE CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNORN2 GATE LENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNORP1 NORMID LENB VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+XNORP2 GATE CLK NORMID VDDA sg13_lv_pmos w=2u l=0.13u
+XGBN GATEB GATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XGBP GATEB GATE VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XLCN LCLK GATEB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XLCP LCLK GATEB VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+
+* tail
+XTAIL TAIL LCLK VSS VSS sg13_lv_nmos w=4u l=0.13u
+
+* input pair, wl 4 um2 for 2.8 mV pair sigma
+XINP DIFFN INP TAIL VSS sg13_lv_nmos w=8u l=0.5u
+XINN DIFFP INN TAIL VSS sg13_lv_nmos w=8u l=0.5u
+
+* cross-coupled pairs
+XNCN LATN LATP DIFFN VSS sg13_lv_nmos w=2u l=0.26u
+XNCP LATP LATN DIFFP VSS sg13_lv_nmos w=2u l=0.26u
+XPCN LATN LATP VDDA VDDA sg13_lv_pmos w=2u l=0.26u
+XPCP LATP LATN VDDA VDDA sg13_lv_pmos w=2u l=0.26u
+
+* reset
+XRLN LATN LCLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+XRLP LATP LCLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+XRDN DIFFN LCLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+XRDP DIFFP LCLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+
+* output buffers
+* both outputs sit high in reset, so the buffers load them equally whatever dec holds
+XBSN SET LATN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XBSP SET LATN VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XBRN RESET LATP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XBRP RESET LATP VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+
+* output latch, nor pair holds dec through reset
+XQN1 DEC RESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XQN2 DEC DECB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XQP1 QMID RESET VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+XQP2 DEC DECB QMID VDDA sg13_lv_pmos w=2u l=0.13u
+XQBN1 DECB SET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XQBN2 DECB DEC VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XQBP1 QBMID SET VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+XQBP2 DECB DEC QBMID VDDA sg13_lv_pmos w=2u l=0.13u
+
+.ends baira_latch

@@ -1,0 +1,75 @@
+# BAIRA
+
+BAIRA is a pseudo-12-bit charge-redistribution SAR ADC hard macro on IHP SG13G2
+for the column-shared readout of a capsule-endoscope image sensor. It converts a
+0 to 0.8 V column signal at 1 MS/s from a 12 MHz clock. One comparison against
+FS/8 picks the range, and a 9-bit search then resolves either the whole scale in
+1.5625 mV steps or its bottom eighth in 195.3 uV steps, which gives 70 dB of
+dynamic range from a 9-bit array. A power-down pin stops every static current
+and the first conversion after release ends within 2 us.
+
+The range decision and the search use the same comparator, the same top plates
+and the same reference VRF. A static offset therefore moves the FS/8 threshold
+and every code together, and codes stay consistent across the range boundary.
+
+## Block diagram
+
+```
+ VINP ─1k─┬─[bitswitch x10]─ BP8..BP0,BPD ─┐
+          │   (VINP | VREFH | VRL)         ├─[P array 256..1 + dummy]─ TOPP ─┐
+ VRH ─┐   │                                │                                  ├─[preamp]─[StrongARM + SR]─ DEC
+ VRF ─┴─[refsel]─ VREFH ───────────────────┘                                  │
+ VRL ──────────────────────────────────────────────────────────────────────┐  │
+ VINN ─1k─[sampler]─ BN ─[N array, plates joined]─ TOPN ───────────────────┼──┘
+ VCM ─────[sampler: top plates to VCM]                                     │
+ IBIAS ───[gated bias mirror]── NBIAS ── preamp tail                       │
+ CLK, PD ─[SAR logic]─ SMP, TOP, HI[9:0], COARSE, LEN, PDA ─▶ switch drivers
+                     ─ DATA[11:0], RANGE, VALID
+```
+
+| Cell | Contents |
+|---|---|
+| baira_cdac | both arrays, 1024 cap_cmim units of 10 fF |
+| baira_bitswitch | one P bottom plate: TG to VINP, TG to VREFH, nmos to VRL, break-before-make drivers |
+| baira_sampler | top-plate TGs to VCM, the N array's bottom-plate switches |
+| baira_refsel | VREFH from VRH or VRF |
+| baira_preamp, baira_latch | NMOS-pair preamplifier with band-limiting load, StrongARM latch with SR hold |
+| baira_bias | diode input on IBIAS, gated by PDA |
+| baira_sar | SystemVerilog sequencing, range flag, word assembly, power-down |
+| baira_comparator, baira_analog, baira_digital, baira_adc | parents |
+
+A fine result is the word {000, B} and a coarse result {B, 100}.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs `signoff`, the sign-off command of this machine, besides
+ngspice with d_cosim, Icarus Verilog, Yosys and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
+
+Convert the eight inputs at typical and print the codes:
+
+    make convert
+
+Run the tests:
+
+    make test
+
+`bash .ci/run` installs the packages it needs, builds the logic, runs the tests
+and then `signoff run` on every configuration in signoff/, and prints
+signoff/pending, the list of rows and parts not met or not built yet.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| spice/ | one cell a file, and the parents |
+| rtl/ | the SAR logic |
+| benches/ | the ngspice decks, the bench sources and the code reader |
+| sizing/ | the gm/ID, switch and delay sweeps and their generated tables |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the project's own measurement code, with tests/cases/ |
+| doc/ | block pages, the design review table and the design-failure notes |
