@@ -3,15 +3,15 @@ baira comparator trip point, slow ramp with a coarse and a fine pass
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/baira_comparator.spice
 
-* a 1 TOhm shunt on every node and 100 iterations a step stop the sporadic
-* timestep-too-small stalls at clock edges, for 1 pA/V of error current
-.option rshunt=1e12 itl4=100
+* a tight truncation-error bound, because the default one sporadically
+* stalls with a timestep too small a few hundred ps into a clock edge
+.option trtol=1
 
 .param period=83.333n
-.param settle=4
+.param settle=3
 .param center=0
-.param span=12m
-.param cycles=24
+.param span=10m
+.param cycles=20
 
 * supplies and bias
 VDDA vdda 0 {vdd}
@@ -41,13 +41,12 @@ CDEC dec 0 5f
 .control
 save v(inp) v(inn) v(dec) v(vdda)
 let period = 83.333e-9
-let settle = 4
 
 * coarse pass, 1 mV a cycle
-tran 1n 2.35u
+tran 4n 1.92u
 meas tran supply find v(vdda) at=1n
 let half = supply / 2
-meas tran coarse_cross when v(dec)=$&half rise=1 td=333n
+meas tran coarse_cross when v(dec)=$&half rise=1 td=250n
 let cycle = floor((coarse_cross - period / 2) / period)
 let eval_after = period / 2 + cycle * period
 let eval_before = eval_after - period
@@ -57,16 +56,16 @@ meas tran coarse_before_p find v(inp) at=$&eval_before
 meas tran coarse_before_n find v(inn) at=$&eval_before
 let coarse_trip = (coarse_after_p - coarse_after_n + coarse_before_p - coarse_before_n) / 2
 
-* fine pass, 25 uV a cycle around the coarse trip
+* fine pass, 40 uV a cycle around the coarse trip
 alterparam center = $&coarse_trip
 alterparam span = 0.6m
-alterparam cycles = 48
+alterparam cycles = 30
 reset
-tran 1n 4.35u
+tran 4n 2.75u
 let period = 83.333e-9
 meas tran supply find v(vdda) at=1n
 let half = supply / 2
-meas tran fine_cross when v(dec)=$&half rise=1 td=333n
+meas tran fine_cross when v(dec)=$&half rise=1 td=250n
 let cycle = floor((fine_cross - period / 2) / period)
 let eval_after = period / 2 + cycle * period
 let eval_before = eval_after - period

@@ -30,7 +30,9 @@ XBENCH signal vinn_src pd_src vrh_src vrf_src vrl_src vcm_src
 + data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 range valid
 + vdda vddd 0 bench_converter
 
-.tran 1n 8.55u
+* the run starts from a power-up in power-down, because the operating point
+* of floating top plates is singular at slow_cold
+.tran 1n 8.55u uic
 .control
 save v(valid) v(range) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6)
 + v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(pd_src) v(vdda) v(vddd) v(signal) v(vinn_src)

@@ -11,7 +11,7 @@ VRL vrl_src 0 0.2
 VCM vcm_src 0 0.7
 VINN vinn_src 0 0.2
 
-* power-down raised at the start and held, clock running
+* power-down raised 1 ns into the run and held, clock running
 VPD pd_src 0 pwl(0 0 1n {vddd})
 VSIG signal 0 0.6
 
@@ -20,7 +20,9 @@ XBENCH signal vinn_src pd_src vrh_src vrf_src vrl_src vcm_src
 + vdda vddd 0 bench_converter
 
 * the current is read from the transient once the clock has set every node
-.tran 0.5n 1u
+* the run starts from a power-up in power-down, because the operating point
+* of floating top plates is singular at slow_cold
+.tran 0.5n 1u uic
 .control
 save i(vdda)
 run

@@ -26,6 +26,13 @@ module baira_sar (
   logic       top_fall;
   logic [9:0] kept;
   logic [8:0] result;
+  logic       smp_q;
+  logic [9:0] hi_q;
+  logic       coarse_q;
+  logic       len_q;
+  logic [11:0] data_q;
+  logic       range_q;
+  logic       valid_q;
 
   // the bias wakes as soon as pd falls
   assign pda = pd;
@@ -37,7 +44,7 @@ module baira_sar (
   end
 
   // trial bit kept on dec = 1, the signal being above the dac level
-  assign kept   = dec ? hi : (hi & ~trial);
+  assign kept   = dec ? hi_q : (hi_q & ~trial);
   assign result = kept[9:1];
 
   // sequencer
@@ -47,26 +54,26 @@ module baira_sar (
       cycle      <= 4'd0;
       trial      <= '0;
       flag       <= 1'b0;
-      smp        <= 1'b0;
+      smp_q        <= 1'b0;
       top_rise   <= 1'b1;
-      hi         <= '0;
-      coarse     <= 1'b0;
-      len        <= 1'b0;
-      data       <= '0;
-      range_flag <= 1'b0;
-      valid      <= 1'b0;
+      hi_q         <= '0;
+      coarse_q     <= 1'b0;
+      len_q        <= 1'b0;
+      data_q       <= '0;
+      range_q      <= 1'b0;
+      valid_q      <= 1'b0;
     end else if (release_sync[1]) begin
-      valid <= 1'b0;
+      valid_q <= 1'b0;
 
       if (!busy || cycle == LAST_CYCLE) begin
         busy     <= 1'b1;
         cycle    <= 4'd0;
-        smp      <= 1'b1;
+        smp_q      <= 1'b1;
         top_rise <= 1'b1;
-        hi       <= '0;
+        hi_q       <= '0;
         trial    <= '0;
-        coarse   <= 1'b0;
-        len      <= 1'b0;
+        coarse_q   <= 1'b0;
+        len_q      <= 1'b0;
       end else begin
         cycle <= cycle + 4'd1;
       end
@@ -74,25 +81,25 @@ module baira_sar (
       if (busy) begin
         case (cycle)
           4'd1: begin
-            smp      <= 1'b0;
+            smp_q      <= 1'b0;
             top_rise <= 1'b0;
-            hi       <= '1;
-            len      <= 1'b1;
+            hi_q       <= '1;
+            len_q      <= 1'b1;
           end
           4'd2: begin
             flag   <= dec;
-            coarse <= dec;
-            hi     <= 10'b10_0000_0000;
+            coarse_q <= dec;
+            hi_q     <= 10'b10_0000_0000;
             trial  <= 10'b10_0000_0000;
           end
           LAST_CYCLE: begin
-            data       <= flag ? {result, 3'b100} : {3'b000, result};
-            range_flag <= flag;
-            valid      <= 1'b1;
+            data_q       <= flag ? {result, 3'b100} : {3'b000, result};
+            range_q      <= flag;
+            valid_q      <= 1'b1;
           end
           default: begin
             if (cycle > 4'd2) begin
-              hi    <= kept | (trial >> 1);
+              hi_q    <= kept | (trial >> 1);
               trial <= trial >> 1;
             end
           end
@@ -109,6 +116,15 @@ module baira_sar (
     else    top_fall <= !(busy && cycle == 4'd1);
   end
 
-  assign top = top_rise & top_fall;
+  // power-down levels forced by pd itself, so they hold from time zero,
+  // before the first clock edge has cleared the registers
+  assign top        = (top_rise & top_fall) | pd;
+  assign smp        = smp_q & ~pd;
+  assign hi         = hi_q & ~{10{pd}};
+  assign coarse     = coarse_q & ~pd;
+  assign len        = len_q & ~pd;
+  assign data       = data_q & ~{12{pd}};
+  assign range_flag = range_q & ~pd;
+  assign valid      = valid_q & ~pd;
 
 endmodule

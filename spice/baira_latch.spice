@@ -15,12 +15,13 @@ XGBP GATEB GATE VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XLCN LCLK GATEB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XLCP LCLK GATEB VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 
-* tail
-XTAIL TAIL LCLK VSS VSS sg13_lv_nmos w=4u l=0.13u
+* tail, stacked to cut its leakage in power-down, when the inputs sit at vdda
+XTAIL1 TAIL LCLK TAILMID VSS sg13_lv_nmos w=4u l=0.13u
+XTAIL2 TAILMID LCLK VSS VSS sg13_lv_nmos w=4u l=0.13u
 
-* input pair, wl 4 um2 for 2.8 mV pair sigma
-XINP DIFFN INP TAIL VSS sg13_lv_nmos w=8u l=0.5u
-XINN DIFFP INN TAIL VSS sg13_lv_nmos w=8u l=0.5u
+* input pair, wl 6 um2 for 2.3 mV pair sigma
+XINP DIFFN INP TAIL VSS sg13_lv_nmos w=12u l=0.5u
+XINN DIFFP INN TAIL VSS sg13_lv_nmos w=12u l=0.5u
 
 * cross-coupled pairs
 XNCN LATN LATP DIFFN VSS sg13_lv_nmos w=2u l=0.26u

@@ -2,22 +2,26 @@
 
 .subckt baira_preamp INP INN OUTP OUTN NBIAS VDDA VSS
 
-* input pair, wl 32 um2 each for 0.98 mV pair sigma (budget 24 um2 or more)
-* 5 uA each at id/w 0.31 ua/um, gm/id 21.5 at l=2u, typical row of sizing/tables/gmid_nmos.csv
-XINP OUTN INP TAIL VSS sg13_lv_nmos w=16u l=2u
-XINN OUTP INN TAIL VSS sg13_lv_nmos w=16u l=2u
+* input pair, wl 48 um2 each for 0.80 mV pair sigma (budget 24 um2 or more)
+* 15 uA each at id/w 0.63 ua/um, gm/id 17 at l=2u, typical rows of sizing/tables/gmid_nmos.csv
+XINP OUTN INP TAIL VSS sg13_lv_nmos w=24u l=2u
+XINN OUTP INN TAIL VSS sg13_lv_nmos w=24u l=2u
 
-* tail, two copies of the bias diode for 10 uA
-XTAIL1 TAIL NBIAS VSS VSS sg13_lv_nmos w=2u l=2u
-XTAIL2 TAIL NBIAS VSS VSS sg13_lv_nmos w=2u l=2u
+* tail, six copies of the bias diode for 30 uA
+XTAIL1 TAIL NBIAS VSS VSS sg13_lv_nmos w=1u l=2u
+XTAIL2 TAIL NBIAS VSS VSS sg13_lv_nmos w=1u l=2u
+XTAIL3 TAIL NBIAS VSS VSS sg13_lv_nmos w=1u l=2u
+XTAIL4 TAIL NBIAS VSS VSS sg13_lv_nmos w=1u l=2u
+XTAIL5 TAIL NBIAS VSS VSS sg13_lv_nmos w=1u l=2u
+XTAIL6 TAIL NBIAS VSS VSS sg13_lv_nmos w=1u l=2u
 
-* loads, 80 kOhm for a gain of 8.5 with gm 107 uS
-XLOADP VDDA OUTP VSS rppd w=0.5u l=153u
-XLOADN VDDA OUTN VSS rppd w=0.5u l=153u
+* loads, 26.7 kOhm drop 0.4 V at 15 uA
+XLOADP VDDA OUTP VSS rppd w=0.5u l=52u
+XLOADN VDDA OUTN VSS rppd w=0.5u l=52u
 
-* band-limiting load, 60 fF with the latch input and the resistor for a 6 ns pole
-* (noise bandwidth 40 MHz for about 100 uV rms at the input)
-XBANDP OUTP VSS cap_cmim w=6.3u l=6.3u
-XBANDN OUTN VSS cap_cmim w=6.3u l=6.3u
+* band-limiting load, 135 fF, with the latch input a pole near 25 MHz, so the noise
+* bandwidth is about 40 MHz and the preamp settles 6 time constants in a half cycle
+XBANDP OUTP VSS cap_cmim w=9.5u l=9.5u
+XBANDN OUTN VSS cap_cmim w=9.5u l=9.5u
 
 .ends baira_preamp
