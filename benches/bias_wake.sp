@@ -54,8 +54,8 @@ let powerdown_na = -pd_supply * 1e9
 print powerdown_na
 
 * tail current settled to 2%, read on nbias because the latch's kickback rides on
-* the preamp's supply current; 2.4 mV is 2% at the diode's gm/id of 8.5, slow_cold row
-* of sizing/tables/gmid_nmos.csv at l=2u
+* the preamp's supply current. 2.4 mV is 2% of the current at the diode's gm/id
+* of 8.5 (slow_cold l=2u rows of sizing/tables/gmid_nmos.csv).
 meas tran tail_final avg i(vpre) from=1.5u to=1.6u
 meas tran nbias_final avg v(nbias) from=1.5u to=1.6u
 let nbias_deviation = abs(v(nbias) - nbias_final)
@@ -63,6 +63,11 @@ meas tran settled when nbias_deviation=2.4m cross=last
 let wake_ns = (settled - 1u) * 1e9
 let tail_ua = tail_final * 1e6
 print tail_ua wake_ns
+
+* supply current while converting, bench source included
+meas tran run_supply avg i(vdda) from=1.5u to=1.6u
+let supply_ua = -run_supply * 1e6
+print supply_ua
 .endc
 
 .end

@@ -8,7 +8,7 @@ baira comparator trip point, slow ramp with a coarse and a fine pass
 .option trtol=1
 
 .param period=83.333n
-.param settle=3
+.param settle=2
 .param center=0
 .param span=10m
 .param cycles=20
@@ -43,10 +43,10 @@ save v(inp) v(inn) v(dec) v(vdda)
 let period = 83.333e-9
 
 * coarse pass, 1 mV a cycle
-tran 4n 1.92u
+tran 4n 1.84u
 meas tran supply find v(vdda) at=1n
 let half = supply / 2
-meas tran coarse_cross when v(dec)=$&half rise=1 td=250n
+meas tran coarse_cross when v(dec)=$&half rise=1 td=100n
 let cycle = floor((coarse_cross - period / 2) / period)
 let eval_after = period / 2 + cycle * period
 let eval_before = eval_after - period
@@ -56,16 +56,16 @@ meas tran coarse_before_p find v(inp) at=$&eval_before
 meas tran coarse_before_n find v(inn) at=$&eval_before
 let coarse_trip = (coarse_after_p - coarse_after_n + coarse_before_p - coarse_before_n) / 2
 
-* fine pass, 40 uV a cycle around the coarse trip
+* fine pass, 50 uV a cycle around the coarse trip
 alterparam center = $&coarse_trip
 alterparam span = 0.6m
-alterparam cycles = 30
+alterparam cycles = 24
 reset
-tran 4n 2.75u
+tran 4n 2.17u
 let period = 83.333e-9
 meas tran supply find v(vdda) at=1n
 let half = supply / 2
-meas tran fine_cross when v(dec)=$&half rise=1 td=250n
+meas tran fine_cross when v(dec)=$&half rise=1 td=100n
 let cycle = floor((fine_cross - period / 2) / period)
 let eval_after = period / 2 + cycle * period
 let eval_before = eval_after - period

@@ -21,6 +21,10 @@ XBENCH signal vinn_src pd_src vrh_src vrf_src vrl_src vcm_src
 + data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 range valid
 + vdda vddd 0 bench_converter
 
+* a tighter truncation tolerance, because a few mismatch samples stalled with
+* timestep too small at clock edges under the default
+.option trtol=1
+
 * the run starts from a power-up in power-down, because the operating point
 * of floating top plates is singular at slow_cold
 .tran 1n 1.45u uic

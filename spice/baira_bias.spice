@@ -2,7 +2,7 @@
 
 .subckt baira_bias IBIAS PDA NBIAS VDDA VSS
 
-* power-down inverter
+* power-down inverter, 0.5u and 1u are the inv_0p5 rows of sizing/tables/inverter_delay.csv
 XPDN PDAB PDA VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPDP PDAB PDA VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 

@@ -4,6 +4,8 @@
 
 * clock gate, lclk = len and not clk
 * the nor keeps its output still while len is low, so a running clock draws nothing from vdda
+* gates are the inv_0p5 rows of sizing/tables/inverter_delay.csv, the lclk driver is inv_1
+* (34 ps into 10 fF at typical)
 XLENN LENB LEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XLENP LENB LEN VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XNORN1 GATE CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -20,14 +22,16 @@ XTAIL1 TAIL LCLK TAILMID VSS sg13_lv_nmos w=4u l=0.13u
 XTAIL2 TAILMID LCLK VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * input pair, wl 6 um2 for 2.3 mV pair sigma
+* the latch alone then decides 0.1 mV in 2.2 ns, slow_cold rows of sizing/tables/latch_delay.csv,
+* far inside the 10 ns budget line, so area goes to matching
 XINP DIFFN INP TAIL VSS sg13_lv_nmos w=12u l=0.5u
 XINN DIFFP INN TAIL VSS sg13_lv_nmos w=12u l=0.5u
 
-* cross-coupled pairs
-XNCN LATN LATP DIFFN VSS sg13_lv_nmos w=2u l=0.26u
-XNCP LATP LATN DIFFP VSS sg13_lv_nmos w=2u l=0.26u
-XPCN LATN LATP VDDA VDDA sg13_lv_pmos w=2u l=0.26u
-XPCP LATP LATN VDDA VDDA sg13_lv_pmos w=2u l=0.26u
+* cross-coupled pairs, wl 2 um2 so they add less than the input pair to the offset
+XNCN LATN LATP DIFFN VSS sg13_lv_nmos w=4u l=0.5u
+XNCP LATP LATN DIFFP VSS sg13_lv_nmos w=4u l=0.5u
+XPCN LATN LATP VDDA VDDA sg13_lv_pmos w=4u l=0.5u
+XPCP LATP LATN VDDA VDDA sg13_lv_pmos w=4u l=0.5u
 
 * reset
 XRLN LATN LCLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u

@@ -2,8 +2,9 @@
 
 .subckt baira_preamp INP INN OUTP OUTN NBIAS VDDA VSS
 
-* input pair, wl 48 um2 each for 0.80 mV pair sigma (budget 24 um2 or more)
-* 15 uA each at id/w 0.63 ua/um, gm/id 17 at l=2u, typical rows of sizing/tables/gmid_nmos.csv
+* input pair
+* wl 48 um2 each, 0.80 mV pair sigma against the 24 um2 budget line
+* 15 uA at id/w 0.63 ua/um is gm/id 17, typical l=2u rows of sizing/tables/gmid_nmos.csv
 XINP OUTN INP TAIL VSS sg13_lv_nmos w=24u l=2u
 XINN OUTP INN TAIL VSS sg13_lv_nmos w=24u l=2u
 
@@ -15,12 +16,14 @@ XTAIL4 TAIL NBIAS VSS VSS sg13_lv_nmos w=1u l=2u
 XTAIL5 TAIL NBIAS VSS VSS sg13_lv_nmos w=1u l=2u
 XTAIL6 TAIL NBIAS VSS VSS sg13_lv_nmos w=1u l=2u
 
-* loads, 26.7 kOhm drop 0.4 V at 15 uA
+* loads, 26.7 kOhm for a 0.4 V drop at 15 uA
+* the drop leaves the pair 0.3 V of vds at slow_cold with the inputs at 0.7 V
 XLOADP VDDA OUTP VSS rppd w=0.5u l=52u
 XLOADN VDDA OUTN VSS rppd w=0.5u l=52u
 
-* band-limiting load, 135 fF, with the latch input a pole near 25 MHz, so the noise
-* bandwidth is about 40 MHz and the preamp settles 6 time constants in a half cycle
+* band-limiting load
+* 135 fF puts the pole near 40 MHz, which holds the noise under the 120 uV budget
+* line at fast_hot and still lets the outputs recover from a 0.6 V step in a half cycle
 XBANDP OUTP VSS cap_cmim w=9.5u l=9.5u
 XBANDN OUTN VSS cap_cmim w=9.5u l=9.5u
 

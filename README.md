@@ -42,7 +42,48 @@ A fine result is the word {000, B} and a coarse result {B, 100}.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff sim` runs of the schematic (every cell as transistors,
+the array with estimated wire loads, the logic by co-simulation). No layout is
+drawn yet, so no figure comes from an extracted layout, and the model does not
+exist yet. CI repeats every run with `signoff run`.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| typical_fine_error | 2 LSB | FIG_TF | convert_typical, typical, schematic |
+| typical_coarse_error | 12 LSB | FIG_TC | convert_typical, typical, schematic |
+| power | 200 uW | FIG_PW | convert_typical, typical, schematic |
+| wake_conversion | 2 us | FIG_WK | convert, typical, slow_cold and fast_hot, schematic |
+| fine_error | 2 LSB | FIG_FE | convert, three corners, schematic |
+| coarse_error | 12 LSB | FIG_CE | convert, three corners, schematic |
+| offset | +/-8 mV | FIG_OF | offset, 16 samples at each corner, schematic |
+| comparator_offset_sigma (stretch) | 2 mV | FIG_CS | comparator, 16 samples at typical, schematic |
+| powerdown_current | 2 uA | FIG_PD | powerdown, fast_hot, schematic |
+| model rows, agreement, logic and flow rows | | not built | listed in signoff/pending |
+
+LSB is a 12-bit LSB (195.3 uV) in the error rows.
+
+## Run times
+
+CPU times of one ngspice run, one thread, on this machine (`signoff sim`,
+schematic).
+
+| Bench | Simulated | CPU time |
+|---|---|---|
+| convert_typical, typical | 8.55 us, 103 clock cycles | 962 s (9.4 s a cycle) |
+| convert, slow_cold | 6.55 us, 79 cycles | 558 s |
+| convert, fast_hot | 6.55 us, 79 cycles | 631 s |
+| offset, typical, one sample | 1.45 us | 125 s |
+| comparator, typical, one sample | 6.7 us, comparator alone | 23 s |
+| powerdown, fast_hot | 1 us | 42 s |
+
+The whole converter costs more than the 6 s a cycle that was planned. A 0.6 us
+run at typical, profiled by ngspice's own counters, spent 53 of its 73 s
+loading devices: the converter holds 780 PSP transistors, 550 of them in the
+break-before-make logic of the ten bitswitches. The 1024 cap_cmim instances
+(each a resistor and a capacitor) took about a fifth of the time, because the
+same run with plain capacitors took 57 s. Of 3061 timepoints, 696 were
+rejected. Merging the bitswitch logic is the first step before the decks
+grow. CI_WALL
 
 ## Use
 
