@@ -11,8 +11,8 @@ VRL vrl_src 0 0.2
 VCM vcm_src 0 0.7
 VINN vinn_src 0 0.2
 
-* power-down raised 1 ns into the run and held, clock running
-VPD pd_src 0 pwl(0 0 1n {vddd})
+* power-down raised 20 ns into the run and held, clock running
+VPD pd_src 0 pwl(0 0 20n 0 21n {vddd})
 VSIG signal 0 0.6
 
 XBENCH signal vinn_src pd_src vrh_src vrf_src vrl_src vcm_src

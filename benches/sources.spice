@@ -11,7 +11,7 @@ XMOUT IBIAS gate VDDA VDDA sg13_lv_pmos w=4u l=2u
 CPIN IBIAS VSS 1p
 .ends bench_ibias
 
-* converter in its bench: source impedances of the plan, 12 MHz clock with
+* converter in its bench: the port table's source impedances, 12 MHz clock with
 * 1 ns edges, 10 fF on every digital output
 .subckt bench_converter SIGNAL VINN_SRC PD_SRC VRH_SRC VRF_SRC VRL_SRC VCM_SRC
 + DATA11 DATA10 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 RANGE VALID
