@@ -30,6 +30,7 @@ test: venv rtl
 # eight inputs at typical, codes and power
 convert: venv rtl
 	signoff sim signoff/baira.toml convert_typical --corner typical
+	@cat $(BUILD)/signoff/baira.sim.convert_typical/spec/convert_typical/typical/post.log
 
 # generated sources, rerun by hand after a change of kit or sizing
 tables: venv

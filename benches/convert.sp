@@ -11,7 +11,7 @@ VRL vrl_src 0 0.2
 VCM vcm_src 0 0.7
 VINN vinn_src 0 0.2
 
-* power-down released at 200 ns
+* power-down raised at 20 ns and released at 200 ns
 VPD pd_src 0 pwl(0 0 20n 0 21n {vddd} 200n {vddd} 201n 0)
 
 * inputs at code centres, the first sampled right after the release, each

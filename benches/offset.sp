@@ -11,7 +11,8 @@ VRL vrl_src 0 0.2
 VCM vcm_src 0 0.7
 VINN vinn_src 0 0.2
 
-* power-down released at 100 ns, after one clock edge has cleared the logic
+* power-down raised at 20 ns and released at 100 ns, after a clock edge has
+* cleared the logic
 VPD pd_src 0 pwl(0 0 20n 0 21n {vddd} 100n {vddd} 101n 0)
 
 * the mid-fine input, 256.5 fine LSB above the column reference

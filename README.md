@@ -42,30 +42,35 @@ A fine result is the word {000, B} and a coarse result {B, 100}.
 
 ## Results
 
-Figures from `signoff sim` runs of the schematic (every cell as transistors,
-the array with estimated wire loads, the logic by co-simulation). No layout is
-drawn yet, so no figure comes from an extracted layout, and the model does not
-exist yet. CI repeats every run with `signoff run`.
+Figures from one `signoff run signoff/baira.toml` of `.ci/run` on a clean
+clone, which ended SIGNOFF OPEN. Every figure comes from the schematic: every
+cell as transistors, the array with estimated wire loads, the logic by
+co-simulation. No layout is drawn yet, so no figure comes from an extracted
+layout, and the model does not exist yet.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| typical_fine_error | 2 LSB | FIG_TF | convert_typical, typical, schematic |
-| typical_coarse_error | 12 LSB | FIG_TC | convert_typical, typical, schematic |
-| power | 200 uW | FIG_PW | convert_typical, typical, schematic |
-| wake_conversion | 2 us | FIG_WK | convert, typical, slow_cold and fast_hot, schematic |
-| fine_error | 2 LSB | FIG_FE | convert, three corners, schematic |
-| coarse_error | 12 LSB | FIG_CE | convert, three corners, schematic |
-| offset | +/-8 mV | FIG_OF | offset, 16 samples at each corner, schematic |
-| comparator_offset_sigma (stretch) | 2 mV | FIG_CS | comparator, 16 samples at typical, schematic |
-| powerdown_current | 2 uA | FIG_PD | powerdown, fast_hot, schematic |
+| typical_fine_error | 2 LSB | 0 LSB | convert_typical, typical, schematic |
+| typical_coarse_error | 12 LSB | 1 LSB | convert_typical, typical, schematic |
+| power | 200 uW | 49.1 uW | convert_typical, typical, schematic |
+| wake_conversion | 2 us | 1.217 us at each corner | convert, three corners, schematic |
+| fine_error | 2 LSB | 0 LSB at each corner | convert, three corners, schematic |
+| coarse_error | 12 LSB | 1 LSB at each corner | convert, three corners, schematic |
+| offset | +/-8 mV | -2.93 to 4.69 mV (typical -1.76 to 3.32, slow_cold -2.15 to 2.73, fast_hot -2.93 to 4.69) | offset, 16 samples at each corner, schematic |
+| comparator_offset_sigma (stretch) | 2 mV | 1.15 mV sigma | comparator, 16 samples at typical, schematic |
+| powerdown_current | 2 uA | 0.20 uA | powerdown, fast_hot, schematic |
 | model rows, agreement, logic and flow rows | | not built | listed in signoff/pending |
 
-LSB is a 12-bit LSB (195.3 uV) in the error rows.
+LSB is a 12-bit LSB (195.3 uV) in the error rows. In the same run the planted
+fault that leaves the IBIAS series switch out of the bias was caught by
+powerdown_current (the faults check), and a `signoff sim` of the patched copy
+read 5.3 uA at fast_hot.
 
 ## Run times
 
-CPU times of one ngspice run, one thread, on this machine (`signoff sim`,
-schematic).
+CPU times of one ngspice run, one thread, on this machine, measured with
+`signoff sim` on the schematic during design, before the comparator took its
+final sizes.
 
 | Bench | Simulated | CPU time |
 |---|---|---|
@@ -83,7 +88,11 @@ break-before-make logic of the ten bitswitches. The 1024 cap_cmim instances
 (each a resistor and a capacitor) took about a fifth of the time, because the
 same run with plain capacitors took 57 s. Of 3061 timepoints, 696 were
 rejected. Merging the bitswitch logic is the first step before the decks
-grow. CI_WALL
+grow.
+
+The whole `.ci/run` on a clean clone took 1215 s of wall time on 8 cores
+(150 CPU minutes), most of it in the 48 offset samples and the three convert
+runs, which signoff runs side by side.
 
 ## Use
 
