@@ -26,7 +26,7 @@ pending list of the sign-off.
        moves VDDA current by nanoamperes and can't fail its row
      - serious
      - The planted slip is the IBIAS series switch left out of the bias cell
-     - the [[fault]] entry on powerdown_current, once that row is met
+     - the [[fault]] entry on powerdown_current, caught in the sign-off run
    * - Coarse codes 0 to 63 never occur, so a missing-code count over 0 to 511
        reads 64 by construction
      - serious

@@ -54,26 +54,26 @@ module baira_sar (
       cycle      <= 4'd0;
       trial      <= '0;
       flag       <= 1'b0;
-      smp_q        <= 1'b0;
+      smp_q      <= 1'b0;
       top_rise   <= 1'b1;
-      hi_q         <= '0;
-      coarse_q     <= 1'b0;
-      len_q        <= 1'b0;
-      data_q       <= '0;
-      range_q      <= 1'b0;
-      valid_q      <= 1'b0;
+      hi_q       <= '0;
+      coarse_q   <= 1'b0;
+      len_q      <= 1'b0;
+      data_q     <= '0;
+      range_q    <= 1'b0;
+      valid_q    <= 1'b0;
     end else if (release_sync[1]) begin
       valid_q <= 1'b0;
 
       if (!busy || cycle == LAST_CYCLE) begin
         busy     <= 1'b1;
         cycle    <= 4'd0;
-        smp_q      <= 1'b1;
+        smp_q    <= 1'b1;
         top_rise <= 1'b1;
-        hi_q       <= '0;
+        hi_q     <= '0;
         trial    <= '0;
-        coarse_q   <= 1'b0;
-        len_q      <= 1'b0;
+        coarse_q <= 1'b0;
+        len_q    <= 1'b0;
       end else begin
         cycle <= cycle + 4'd1;
       end
@@ -81,25 +81,25 @@ module baira_sar (
       if (busy) begin
         case (cycle)
           4'd1: begin
-            smp_q      <= 1'b0;
+            smp_q    <= 1'b0;
             top_rise <= 1'b0;
-            hi_q       <= '1;
-            len_q      <= 1'b1;
+            hi_q     <= '1;
+            len_q    <= 1'b1;
           end
           4'd2: begin
-            flag   <= dec;
+            flag     <= dec;
             coarse_q <= dec;
             hi_q     <= 10'b10_0000_0000;
-            trial  <= 10'b10_0000_0000;
+            trial    <= 10'b10_0000_0000;
           end
           LAST_CYCLE: begin
-            data_q       <= flag ? {result, 3'b100} : {3'b000, result};
-            range_q      <= flag;
-            valid_q      <= 1'b1;
+            data_q  <= flag ? {result, 3'b100} : {3'b000, result};
+            range_q <= flag;
+            valid_q <= 1'b1;
           end
           default: begin
             if (cycle > 4'd2) begin
-              hi_q    <= kept | (trial >> 1);
+              hi_q  <= kept | (trial >> 1);
               trial <= trial >> 1;
             end
           end
