@@ -3,9 +3,9 @@ PYTHON   ?= python3
 BUILD    := build
 VENV     := $(BUILD)/venv
 
-.PHONY: all rtl venv test convert tables cdac clean
+.PHONY: all rtl venv test convert tables cdac gds picture clean
 
-all: rtl
+all: rtl gds
 
 # logic for d_cosim
 rtl: $(BUILD)/rtl/baira_sar.vvp
@@ -22,9 +22,20 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
+# array layout
+gds: $(BUILD)/gds/baira_cdac.gds
+
+$(BUILD)/gds/baira_cdac.gds: layout/baira_cdac.py $(VENV)/.installed
+	$(VENV)/bin/python layout/baira_cdac.py --out $@
+
+# picture of the array for its document, committed
+picture: $(BUILD)/gds/baira_cdac.gds
+	$(VENV)/bin/python layout/render.py $< doc/baira_cdac.png
+
 # tests
-test: venv rtl
+test: venv rtl gds
 	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python layout/rules.py $(BUILD)/gds/baira_cdac.gds
 	yosys -q -p "read_slang rtl/baira_sar.sv; synth -top baira_sar; check -assert"
 
 # eight inputs at typical, codes and power
@@ -38,6 +49,7 @@ tables: venv
 	$(VENV)/bin/python sizing/logic_delay.py
 	$(VENV)/bin/python sizing/switches.py
 
+# schematic of the array for LVS
 cdac:
 	$(PYTHON) spice/cdac_netlist.py
 

@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+"""Draw a PNG of a GDS with the kit's layer colours."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import klayout.lay as lay
+
+LAYER_PROPERTIES = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+SHOWN = {"Metal3.drawing", "Metal4.drawing", "MIM.drawing", "TopMetal1.drawing", "TopMetal2.drawing"}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--size", type=int, default=800)
+    args = parser.parse_args(argv)
+
+    if not Path(args.gds).is_file():
+        sys.exit(f"render: no layout {args.gds}")
+    view = lay.LayoutView()
+    view.load_layout(args.gds)
+    view.load_layer_props(os.path.expandvars(LAYER_PROPERTIES))
+    for layer in view.each_layer():
+        layer.visible = layer.name in SHOWN
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(args.png, args.size, args.size)
+
+
+if __name__ == "__main__":
+    main()
