@@ -6,8 +6,8 @@ The P array holds 512 cap_cmim units of 10 fF in groups of 256, 128, 64, 32,
 and one bottom-plate net a group (BP8 to BP0, BPD). The N array is the same
 512 units on TOPN with every bottom plate on BN. Every unit is its own
 instance, 2.53 um square (10.0 fF at typical, 11.0 fF at slow_cold). The
-netlist spice/baira_cdac.spice is typed out by spice/cdac_netlist.py, which
-also places the estimated wire loads.
+netlist spice/baira_cdac.spice is typed out by spice/cdac_netlist.py and is
+the LVS schematic of the layout described below, so it holds no wire loads.
 
 Each P group has a baira_bitswitch that puts its bottom plate on VINP, VREFH
 or VRL. baira_sampler holds both top plates on VCM and puts BN on VINN or VRL.
@@ -98,20 +98,158 @@ Logic nmos are at the minimum length, because at fast_hot an off nmos leaks
 about 0.5 nA whatever its width and its leakage rises with length
 (sizing/tables/switch_leakage.csv). Logic pmos are at 0.3 um.
 
-Estimated wire loads
---------------------
+Layout
+------
 
-===============  ===================  =====================================================
-Net              Load to VSS          Reason
-===============  ===================  =====================================================
-TOPP, TOPN       150 fF each          top-plate grid on TopMetal1 and the run to the comparator
-BP8 to BPD       20 fF + 0.8 fF/unit  bus trunk, and the Metal5 plate and branch of each unit
-BN               610 fF               the same estimate over the 512 units on one net
-===============  ===================  =====================================================
+layout/baira_cdac.py draws both arrays with gdstk as one common-centroid
+block, and ``make`` writes it to build/gds/baira_cdac.gds (top cell
+baira_cdac). Each unit is drawn as the kit's cmim PCell draws a 2.53 um
+square: MIM, a Metal5 plate enclosing it by 0.6 um, 2 x 2 Vmim of 0.42 um and
+a TopMetal1 plate 2.52 um wide. The kit's extraction therefore sees every unit
+as cap_cmim w = l = 2.53u.
 
-With the comparator's 0.25 pF gate and the top switch, the measured
-attenuation of 0.924 at typical gives 0.42 pF on each top plate, within the
-0.65 pF budget.
+.. image:: baira_cdac.png
+   :width: 100%
+
+The picture shows Metal3, Metal4, MIM, TopMetal1 and TopMetal2, and is drawn
+by ``make picture`` (layout/render.py) from the built GDS.
+
+Floorplan
+~~~~~~~~~
+
+The 32 x 32 active units sit inside one ring of dummy units, 34 x 34 sites in
+all, 158.5 um wide and 157.2 um high (24,961 um2 by the area figure of the LVS
+check, budget 25,000 um2). Rows are at a pitch of 4.65 um. The columns run
+N P P N, repeated eight times, so the order is mirrored about the centre and
+every column has the same kind of neighbour on its mirror side. Two columns of
+one kind are 4.2 um apart and two unlike columns 5.1 um, which keeps the mean
+pitch at 4.65 um and puts the facing TOPP and TOPN plates 2.58 um apart
+instead of 2.13 um. The outer N columns are 5.1 um from the ring.
+
+Group placement
+~~~~~~~~~~~~~~~
+
+Every row holds 8 units of BP8, 4 of BP7, 2 of BP6, 1 of BP5 and one unit of a
+smaller group. Within a row the 16 P sites are numbered from a shift that
+changes from row to row (5 r + 13, modulo 16), and the number of trailing
+zeros of each site's number picks its group, which spreads every group along
+the row. Row 31 - r is row r turned by 180 degrees, so each group is
+point-symmetric about the centre of the P sites. BP0 and BPD take the two
+central P sites, at column 14, row 15 and column 17, row 16 (columns and rows
+count from 0 at the lower left active unit).
+
+=================  ====================================================
+Rows               Smaller group
+=================  ====================================================
+0, 2, 4, ..., 14   BP4, and the same in rows 31, 29, ..., 17
+1, 5, 9, 13        BP3, and in rows 30, 26, 22, 18
+3, 11              BP2, and in rows 28, 20
+7                  BP1, and in row 24
+15, 16             BP0 in row 15, BPD in row 16
+=================  ====================================================
+
+Top plates
+~~~~~~~~~~
+
+A TopMetal1 strap, 1.64 um wide, joins the plates of each column and ends at
+the last active unit, because a strap over a ring unit would join that unit's
+Vmim (MIM.h). Each P column carries a TopVia2 on its top active plate and a
+TopMetal2 finger up to the TOPP bus, which lies over the upper ring row. The N
+columns leave the same way downwards to TOPN over the lower ring row, so the
+two combs never cross.
+
+Bottom plates
+~~~~~~~~~~~~~
+
+Each P unit drops from its Metal5 plate through two Via4, a Metal4 pad and two
+Via3 onto a Metal3 track of its group. A row has one track for each of its five
+groups, 0.2 um wide at a 0.7 um pitch, and every track runs under the row's
+Metal5 plates. It crosses only the gaps between columns, where no strap runs,
+and never runs along a gap. Seen from the plate's lower edge the tracks are in
+the order BP8, BP6, BP5, BP7 and the smaller group, and in the upper half of
+the array the order is mirrored. Of the 120 orders this one gave the smallest
+weight error in extraction (0.045 unit, against 0.18 unit for the worst
+order). The extracted coupling of a group to TOPP changes with the tracks
+beside its own, most of all with the long BP8 track. The tracks of BP8, BP6, BP4, BP2 and BP0 end on Metal4
+trunks under the left side of the ring, and those of BP7, BP5, BP3, BP1 and BPD
+under the right side.
+
+Every N column has one Metal5 strip under all its units. Below row 0 each strip
+drops through two Via4 onto a Metal4 line, and the lines join on the BN bus
+under the lower ring row.
+
+The ring's Metal5 plates and TopMetal1 plates are each joined into one band
+around the array, with a TopVia1 in every gap between ring units, so both
+plates of every dummy are on VSS. LVS drops the dummies as shorted devices.
+
+Pins
+~~~~
+
+=======================  =========  ===============================================
+Pin                      Layer      Place
+=======================  =========  ===============================================
+TOPP                     TopMetal2  bus over the upper ring row
+TOPN                     TopMetal2  bus over the lower ring row
+BP8, BP6, BP4, BP2, BP0  Metal4     trunks under the left ring column, lower end
+BP7, BP5, BP3, BP1, BPD  Metal4     trunks under the right ring column, lower end
+BN                       Metal4     bus under the lower ring row
+VSS                      Metal5     ring, lower left corner
+=======================  =========  ===============================================
+
+Sign-off of the array
+~~~~~~~~~~~~~~~~~~~~~
+
+signoff/cdac.toml checks the array alone, with the three locked corners: DRC
+in the kit's deck, LVS against spice/baira_cdac.spice, extraction, and the
+weight row from the testbench benches/cdac_weights.sp with its script
+benches/cdac_weights.py. The testbench steps each bottom-plate group by 1 V in
+turn with both top plates floating, and reads w_k as the step of
+V(TOPP) - V(TOPN). The row judges 512 w_k / sum of w against the group's unit
+count. The same testbench ramps each top plate by 1 V with every other port
+held, and reads the capacitance from the charge that each port returns. A top
+plate's capacitance to ground is what its own bottom plates and the other top
+plate do not return. A bottom-plate net's coupling to TOPP outside its own
+units is its capacitance to TOPP less its unit count times the smallest
+capacitance a unit of any group holds, so the border of a unit's own plate
+under its strap counts as part of the unit.
+
+layout/rules.py measures LU.b and the wide-metal spacing rules with
+KLayout's Python module, and ``make test`` runs it on the built GDS.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+Extracted layout, testbench cdac_weights of signoff/cdac.toml, from one
+``signoff run signoff/cdac.toml``. Capacitances are in fF.
+
+=============================================  ========  =========  ========  ======
+Figure                                         typical   slow_cold  fast_hot  Budget
+=============================================  ========  =========  ========  ======
+Worst weight error, unit (BP6)                 0.045     0.042      0.050     0.1
+P array to TOPP, units and plate borders       5332.9    5824.0     4842.3
+TOPP to ground                                 56.1      56.1       56.1
+TOPN to ground                                 65.1      65.1       65.1
+TOPP to TOPN                                   119.3     119.3      119.3
+TOPP to ground plus twice TOPP to TOPN         294.6     294.6      294.6     350
+TOPN to ground plus twice TOPP to TOPN         303.6     303.6      303.6     350
+Worst bottom-plate coupling to TOPP (BP4)      0.59      0.59       0.59      1
+=============================================  ========  =========  ========  ======
+
+The weights at typical are 255.995, 127.991, 63.955, 31.980, 16.032, 8.023,
+4.011, 2.006, 1.003 and 1.003 units for BP8 to BPD. The extraction adds
+about 0.4 fF to every 10 fF unit through its plate's border and its strap,
+which is why the row judges normalised weights. The bottom-plate coupling is the same at every corner,
+because the extracted wiring does not change with the capacitor corner. BP7
+holds 0.54 fF, and the smaller groups hold more per unit than BP8 because their
+tracks are long for their few units.
+
+DRC found no error and LVS matched at every run. layout/rules.py counted no
+violation of LU.b, M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR on the
+array. The planted fault, one unit of BP8 dropped onto the BP7 track
+(tests/faults/unit_on_wrong_bottom_plate.patch), failed LVS in the same run.
+The whole run took 10.5 s of wall time and 24.6 s of CPU on this machine,
+against the 5 CPU minutes planned for extraction, DRC, LVS and the layout
+fault.
 
 Measured figures
 ----------------
