@@ -15,8 +15,8 @@ Facing TOPP and TOPN plates 2.13 um apart coupled by 138 fF, which the budget
 counts twice, and the outer N columns faced the ring's VSS plates. The Metal4
 tracks coupled to the top plates, and the groups with one unit a row carry
 the longest track for each unit, so their units held about 0.1 fF more towards
-TOPP than those of BP8. A copy with the tracks removed gave every group the
-same 0.40 fF for each unit.
+TOPP than those of BP8. A copy of the later layout with its tracks removed
+gave every group the same 0.40 fF for each unit.
 
 Fix
 ---
@@ -27,5 +27,5 @@ with a Metal4 pad under each unit and Metal4 trunks. The order of the tracks
 in a row was then chosen by extracting all 120 orders. Metal5 or Metal4
 shields on VSS over the column gaps were tried and left out, because they
 changed neither the weights nor the coupling and raised the capacitance to
-ground by 25 to 55 fF. The cdac_weights testbench then gave 0.045 unit and
+ground by 13 to 56 fF. The cdac_weights testbench then gave 0.045 unit and
 303.6 fF at typical.
