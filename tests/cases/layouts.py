@@ -3,7 +3,8 @@
 import gdstk
 
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
-METAL1, METAL3, TOPMETAL2 = (8, 0), (30, 0), (134, 0)
+METAL1, TOPMETAL2 = (8, 0), (134, 0)
+METALS = {"M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0)}
 
 
 def box(cell, layer, x1, y1, x2, y2):
@@ -29,6 +30,10 @@ def nplus_from_tie(distance, in_well=False):
     return draw
 
 
+def nplus_alone(cell):
+    box(cell, ACTIV, 0, 0, 1, 1)
+
+
 def beside_line(layer, width, space, run, length=None):
     """A line of the given width with a narrow neighbour space (um) away over a run (um)."""
     length = length or run + 2
@@ -50,14 +55,22 @@ CASES = {
     "lu_far": (nplus_from_tie(21.0), "LU.b"),
     "lu_near": (nplus_from_tie(19.0), None),
     "lu_in_well": (nplus_from_tie(30.0, in_well=True), None),
+    "lu_no_tie": (nplus_alone, "LU.b"),
     "m1_wide_close": (beside_line(METAL1, 0.4, 0.2, 2.0), "M1.e"),
     "m1_wide_spaced": (beside_line(METAL1, 0.4, 0.23, 2.0), None),
     "m1_narrow_close": (beside_line(METAL1, 0.28, 0.2, 2.0), None),
     "m1_very_wide_close": (beside_line(METAL1, 11.0, 0.5, 11.0), "M1.f"),
     "m1_very_wide_spaced": (beside_line(METAL1, 11.0, 0.65, 11.0), None),
-    "m3_wide_close": (beside_line(METAL3, 0.5, 0.22, 2.0), "M3.e"),
-    "m3_wide_short_run": (beside_line(METAL3, 0.5, 0.22, 0.8), None),
     "tm2_wide_close": (wide_pair(TOPMETAL2, 6.0, 4.0, 60.0), "TM2.bR"),
     "tm2_wide_spaced": (wide_pair(TOPMETAL2, 6.0, 5.5, 60.0), None),
     "tm2_wide_short_run": (wide_pair(TOPMETAL2, 6.0, 4.0, 40.0), None),
 }
+
+for name, layer in METALS.items():
+    CASES.update({
+        f"{name.lower()}_wide_close": (beside_line(layer, 0.5, 0.22, 2.0), f"{name}.e"),
+        f"{name.lower()}_wide_spaced": (beside_line(layer, 0.5, 0.25, 2.0), None),
+        f"{name.lower()}_wide_short_run": (beside_line(layer, 0.5, 0.22, 0.8), None),
+        f"{name.lower()}_very_wide_close": (beside_line(layer, 11.0, 0.5, 11.0), f"{name}.f"),
+        f"{name.lower()}_very_wide_spaced": (beside_line(layer, 11.0, 0.65, 11.0), None),
+    })
