@@ -211,7 +211,9 @@ plate's capacitance to ground is what its own bottom plates and the other top
 plate do not return. A bottom-plate net's coupling to TOPP outside its own
 units is its capacitance to TOPP less its unit count times the smallest
 capacitance a unit of any group holds, so the border of a unit's own plate
-under its strap counts as part of the unit.
+under its strap counts as part of the unit. BP8, whose track is shortest for
+each unit, sets that share and reads zero, and every other group reads low by
+its units' share of the BP8 track.
 
 layout/rules.py measures LU.b and the wide-metal spacing rules with
 KLayout's Python module, and ``make test`` runs it on the built GDS.
@@ -220,7 +222,7 @@ Extracted figures
 ~~~~~~~~~~~~~~~~~
 
 Extracted layout, testbench cdac_weights of signoff/cdac.toml, from one
-``signoff run signoff/cdac.toml``. Capacitances are in fF.
+``signoff run -j 2 signoff/cdac.toml``. Capacitances are in fF.
 
 =============================================  ========  =========  ========  ======
 Figure                                         typical   slow_cold  fast_hot  Budget
@@ -247,9 +249,9 @@ DRC found no error and LVS matched at every run. layout/rules.py counted no
 violation of LU.b, M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR on the
 array. The planted fault, one unit of BP8 dropped onto the BP7 track
 (tests/faults/unit_on_wrong_bottom_plate.patch), failed LVS in the same run.
-The whole run took 10.5 s of wall time and 24.6 s of CPU on this machine,
-against the 5 CPU minutes planned for extraction, DRC, LVS and the layout
-fault.
+The whole run, ``signoff run -j 2 signoff/cdac.toml``, took 14.0 s of wall
+time and 22.5 s of CPU on this machine, against the 5 CPU minutes planned for
+extraction, DRC, LVS and the layout fault.
 
 Measured figures
 ----------------
