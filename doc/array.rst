@@ -132,8 +132,9 @@ Group placement
 Every row holds 8 units of BP8, 4 of BP7, 2 of BP6, 1 of BP5 and one unit of a
 smaller group. Within a row the 16 P sites are numbered from a shift that
 changes from row to row (5 r + 13, modulo 16), and the number of trailing
-zeros of each site's number picks its group, which spreads every group along
-the row. Row 31 - r is row r turned by 180 degrees, so each group is
+zeros of each site's number (1 to 16) picks its group: none for BP8, one for
+BP7, two for BP6, three for BP5 and four for the smaller group. This spreads
+every group along the row. Row 31 - r is row r turned by 180 degrees, so each group is
 point-symmetric about the centre of the P sites. BP0 and BPD take the two
 central P sites, at column 14, row 15 and column 17, row 16 (columns and rows
 count from 0 at the lower left active unit).
