@@ -119,7 +119,7 @@ Floorplan
 
 The 32 x 32 active units sit inside one ring of dummy units, 34 x 34 sites in
 all, 158.5 um wide and 157.2 um high (24,961 um2 by the area figure of the LVS
-check, budget 25,000 um2). Rows are at a pitch of 4.65 um. The columns run
+check in the run below, budget 25,000 um2). Rows are at a pitch of 4.65 um. The columns run
 N P P N, repeated eight times, so the order is mirrored about the centre and
 every column has the same kind of neighbour on its mirror side. Two columns of
 one kind are 4.2 um apart and two unlike columns 5.1 um, which keeps the mean
@@ -169,8 +169,10 @@ Metal5 plates. It crosses only the gaps between columns, where no strap runs,
 and never runs along a gap. Seen from the plate's lower edge the tracks are in
 the order BP8, BP6, BP5, BP7 and the smaller group, and in the upper half of
 the array the order is mirrored. Of the 120 orders this one gave the smallest
-weight error in extraction (0.045 unit, against 0.18 unit for the worst
-order). The extracted coupling of a group to TOPP changes with the tracks
+weight error, 0.045 unit against 0.18 unit for the worst order. Those trials
+extracted each order with ``signoff extract`` and solved the weights from the
+extracted capacitances at the typical unit value, which agreed with the
+cdac_weights testbench to 0.0001 unit on this order. The extracted coupling of a group to TOPP changes with the tracks
 beside its own, most of all with the long BP8 track. The tracks of BP8, BP6, BP4, BP2 and BP0 end on Metal4
 trunks under the left side of the ring, and those of BP7, BP5, BP3, BP1 and BPD
 under the right side.
