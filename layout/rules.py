@@ -65,8 +65,8 @@ def load(path, layers):
         raise LayoutError(f"{path} has {len(tops)} top cells, one expected")
     top = tops[0]
     regions = {}
-    for name, (layer, datatype) in layers.items():
-        index = layout.find_layer(layer, datatype)
+    for name in LAYERS:
+        index = layout.find_layer(*layers[name])
         region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
         regions[name] = region.merged()
     return layout, regions
