@@ -3,7 +3,7 @@ PYTHON   ?= python3
 BUILD    := build
 VENV     := $(BUILD)/venv
 
-.PHONY: all rtl venv test convert tables cdac clean
+.PHONY: all rtl venv test convert design crossings tables cdac clean
 
 all: rtl
 
@@ -31,6 +31,21 @@ test: venv rtl
 convert: venv rtl
 	signoff sim signoff/baira.toml convert_typical --corner typical
 	@cat $(BUILD)/signoff/baira.sim.convert_typical/spec/convert_typical/typical/post.log
+
+# design decks of design/baira_design.toml, outside sign-off
+DESIGN           := design/baira_design.toml
+CROSSINGS        := slow_cold_typical_passives,fast_hot_low_supply,slow_fast_passives,fast_slow_passives
+CROSSING_BENCHES ?= preamp_noise latch_delay bias_wake comparator logic_cosim dac_settling offset powerdown
+JOBS             ?= 2
+
+# one deck at one corner, e.g. make design DECK=latch_delay CORNER=slow_cold
+design: venv rtl
+	@test -n "$(DECK)" && test -n "$(CORNER)" || { echo "make design needs DECK and CORNER"; exit 2; }
+	signoff sim $(DESIGN) $(DECK) --corner $(CORNER) --out $(BUILD)/design/$(DECK)-$(CORNER)
+
+# each block's shortest bench once at the four crossings
+crossings: venv rtl
+	signoff sim $(DESIGN) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/design/crossings
 
 # generated sources, rerun by hand after a change of kit or sizing
 tables: venv
