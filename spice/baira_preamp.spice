@@ -4,9 +4,10 @@
 
 * input pair
 * wl 48 um2 each, 0.80 mV pair sigma against the 24 um2 budget line
-* 15 uA at id/w 0.63 ua/um is gm/id 17, typical l=2u rows of sizing/tables/gmid_nmos.csv
-XINP OUTN INP TAIL VSS sg13_lv_nmos w=24u l=2u
-XINN OUTP INN TAIL VSS sg13_lv_nmos w=24u l=2u
+* 15 uA at id/w 0.31 ua/um is gm/id 24, typical l=1u rows of sizing/tables/gmid_nmos.csv.
+* the short wide device gives the gain that refers the latch's own noise down
+XINP OUTN INP TAIL VSS sg13_lv_nmos w=48u l=1u
+XINN OUTP INN TAIL VSS sg13_lv_nmos w=48u l=1u
 
 * tail, six copies of the bias diode for 30 uA
 XTAIL1 TAIL NBIAS VSS VSS sg13_lv_nmos w=1u l=2u
@@ -22,8 +23,8 @@ XLOADP VDDA OUTP VSS rppd w=0.5u l=52u
 XLOADN VDDA OUTN VSS rppd w=0.5u l=52u
 
 * band-limiting load
-* 135 fF puts the pole near 40 MHz, which holds the noise under the 120 uV budget
-* line at fast_hot and still lets the outputs recover from a 0.6 V step in a half cycle
+* 135 fF puts the pole near 40 MHz, which holds the noise with the latch's under the
+* 120 uV budget line at fast_hot and still lets the outputs recover from a 0.6 V step in a half cycle
 XBANDP OUTP VSS cap_cmim w=9.5u l=9.5u
 XBANDN OUTN VSS cap_cmim w=9.5u l=9.5u
 
