@@ -95,7 +95,6 @@ alterparam latch_cm = $latch_common
 reset
 op
 let latch_drain_v = v(xlat.diffp)
-let latch_pair_ua = -i(vdda) * 1e6
 print latch_drain_v
 
 * input-referred spectrum of the latch, differential drains over inp
@@ -127,8 +126,9 @@ let weight = 1 / (1 + (f / corner_hz)^2)
 let density = noise5.inoise_spectrum^2 * weight
 let step_hz = f[1,points-1] - f[0,points-2]
 let latch_input_noise_uv = sqrt(mean((density[1,points-1] + density[0,points-2]) / 2 * step_hz) * (points-1)) * 1e6
-let white = 0 * weight + 1
-let white_area = mean((white[1,points-1] * weight[1,points-1] + white[0,points-2] * weight[0,points-2]) / 2 * step_hz) * (points-1)
+
+* known answer, a white spectrum of 1 V2/Hz must give 1/(2 T) on the same grid
+let white_area = mean((weight[1,points-1] + weight[0,points-2]) / 2 * step_hz) * (points-1)
 let window_check = white_area * 2 * integration_ps * 1e-12
 print latch_input_noise_uv window_check
 
