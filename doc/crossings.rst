@@ -23,8 +23,9 @@ fast_slow_passives             ff       1.32 V  85 C         wcs
 The supply of the logic (vddd) follows VDDA at every crossing. Each block's
 shortest testbench runs once at each crossing, without mismatch, through
 ``make crossings``, which writes into build/design/crossings. The budgets are
-those of the comparator document and the architecture's budget table, most of
-which are set at one locked corner. They are applied at every crossing here.
+those of Comparator and bias (Results) and of BAIRA architecture (Budgets).
+Most of them are set at one locked corner, and they are applied at every
+crossing here.
 
 Comparator and bias
 -------------------
@@ -34,7 +35,7 @@ pair, in one run of ``make crossings`` (design/baira_design.toml). Every
 comparator-side testbench works and meets its budget at every crossing, and no
 block needed a change for them.
 
-The noise is the .noise estimate of the comparator document, the
+The noise is the .noise estimate of Comparator and bias (Noise), the
 preamplifier part and the latch part over the preamplifier's gain added in
 power. The latch testbench's known-answer check (window_check) read 1.00 and
 the resistor noise check (resistor_noise_ratio) read 1 at every crossing.
@@ -115,9 +116,8 @@ the resistor noise check (resistor_noise_ratio) read 1 at every crossing.
      - 29.5
      -
 
-fast_hot_low_supply has the most noise. Its fast devices at 85 C have the
-lowest gm/ID and the lowest gain, and the latch's input pair is at its
-noisiest there. The narrowest band is at fast_slow_passives, where the wcs
+fast_hot_low_supply has the most noise. Its fast devices at 85 C and the
+low supply give the lowest gain, 5.20, so the latch part is largest there. The narrowest band is at fast_slow_passives, where the wcs
 resistors and capacitors meet, and the comparator still recovers from the
 range cycle there in 1.15 ns.
 

@@ -23,9 +23,13 @@ Fix
 The testbench holds the latch's drain and latch nodes at VDDA through 1 MH
 inductors for the operating point, so the .noise run sees the start of the
 evaluation, and weights the spectrum by the noise bandwidth of the measured
-integration time. A larger latch pair or capacitors on its drain nodes slowed
-the recovery from the range cycle more than they lowered the noise, and a
-larger preamplifier tail lowered its gm/ID and gain. The preamplifier's input
-pair became 48/1 um (the same 48 um2), which raises gm/ID from 17 to 24 at
-typical and the gain to 5.99 at fast_hot. The total is now 95.9 uV at fast_hot,
-and the recovery from -0.62 V still resolves +50 uV in 2.01 ns at slow_cold.
+integration time. Three trial cells at fast_hot did not close the budget.
+Capacitors of 31 fF on the latch's drain nodes gave 123.9 uV. A 24/0.5 um latch
+pair gave 116.0 uV, but its gate capacitance on the preamplifier outputs
+stopped the comparator from resolving +50 uV after the range cycle at
+slow_cold. A 45 uA tail, with the loads and capacitors scaled to keep the time
+constant, gave 122.8 uV, because the pair's gm/ID and gain fell. The
+preamplifier's input pair became 48/1 um (the same 48 um2), which raises gm/ID
+from 17 to 24 at typical and the gain to 5.99 at fast_hot. The total is now
+95.9 uV at fast_hot, and the recovery from -0.62 V still resolves +50 uV in
+2.01 ns at slow_cold.
