@@ -123,7 +123,7 @@ design/baira_design.toml (outside sign-off) through ``make design DECK=bench
 CORNER=corner``, which writes into build/design/bench-corner. The offset sigma
 is the comparator_offset_sigma row of signoff/baira.toml, run with
 ``signoff sim signoff/baira.toml comparator --samples 16``. The figures at the
-crossings are in the crossings document.
+crossings are in Crossings.
 
 =====================================  ========  =========  ========  ==============  ============
 Figure                                 typical   slow_cold  fast_hot  Budget           Testbench
