@@ -83,8 +83,8 @@ metastable one, where the input pair sits in triode with about 35 mV on its
 drains and a gain of about 0.01 to the latch nodes, so it says nothing about
 the evaluation. The testbench therefore holds both drain nodes and both latch
 nodes at VDDA through 1 MH inductors, which sets the operating point of the
-start of the evaluation and leaves the nodes free above 1 kHz. The input-
-referred spectrum of the differential drain voltage is weighted by a single
+start of the evaluation and leaves the nodes free above 1 kHz. The
+input-referred spectrum of the differential drain voltage is weighted by a single
 pole with the noise bandwidth 1/(2T) of an integration over the time T and
 integrated from 1 kHz to 1 THz. T is read from a transient of a third latch,
 from LCLK crossing VDDA/2 to the latch nodes falling 10% below VDDA, which is
@@ -97,7 +97,8 @@ already in the first part. The noise of the regeneration is left out, which
 reads low. The integration on the latch nodes after T is left out too, which
 reads high. The testbench prints the weighted area of a white spectrum against
 1/(2T) (window_check, 1.00 at every corner) as a known answer for the
-weighting.
+weighting. The figures below are from the schematic, preamp_noise at each
+locked corner of design/baira_design.toml.
 
 =================================  ========  =========  ========  ======
 Noise at the comparator input      typical   slow_cold  fast_hot  Budget
