@@ -84,11 +84,11 @@ drains and a gain of about 0.01 to the latch nodes, so it says nothing about
 the evaluation. The testbench therefore holds both drain nodes and both latch
 nodes at VDDA through 1 MH inductors, which sets the operating point of the
 start of the evaluation and leaves the nodes free above 1 kHz. The
-input-referred spectrum of the differential drain voltage is weighted by a single
-pole with the noise bandwidth 1/(2T) of an integration over the time T and
-integrated from 1 kHz to 1 THz. T is read from a transient of a third latch,
-from LCLK crossing VDDA/2 to the latch nodes falling 10% below VDDA, which is
-when the cross-coupled pairs take over. The result is divided by the
+input-referred spectrum of the differential drain voltage is weighted by a
+single pole with the noise bandwidth 1/(2T) of an integration over the time T
+and integrated from 1 kHz to 1 THz. T is read from a transient of a third
+latch, from LCLK crossing VDDA/2 to the latch nodes falling 10% below VDDA,
+which is when the cross-coupled pairs take over. The result is divided by the
 preamplifier's gain at 1 kHz.
 
 This rests on three assumptions. The latch is an integrator over T with its
