@@ -116,10 +116,10 @@ the resistor noise check (resistor_noise_ratio) read 1 at every crossing.
      - 29.5
      -
 
-fast_hot_low_supply has the most noise. Its fast devices at 85 C and the
-low supply give the lowest gain, 5.20, so the latch part is largest there. The narrowest band is at fast_slow_passives, where the wcs
-resistors and capacitors meet, and the comparator still recovers from the
-range cycle there in 1.15 ns.
+fast_hot_low_supply has the most noise. Its fast devices at 85 C and the low
+supply give the lowest gain, 5.20, so the latch part is largest there. The
+narrowest band is at fast_slow_passives, where the wcs resistors and capacitors
+meet, and the comparator still recovers from the range cycle there in 1.15 ns.
 
 .. list-table:: latch_delay
    :header-rows: 1
