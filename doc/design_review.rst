@@ -67,3 +67,60 @@ pending list of the sign-off.
      - One whole-converter cycle is timed and recorded, the comparator ramp is
        short and the offset deck starts from the power-down state
      - the CPU times in the README
+
+Array layout, model and run time
+--------------------------------
+
+The sections of the plan on the array layout, the model and the run time were
+read in the same way after the first converter landed. Rows 11 to 17 are its
+findings. The last three rows are repairs found in the landed work itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11: at a pitch of about 4.65 um two ring units sit 2.12 um apart, so a
+       1.64 um TopMetal1 strap can't pass between them, and a strap over a
+       ring unit joins the dummy's Vmim and puts 16 units of each top plate
+       on VSS
+     - serious
+     - Each comb leaves the array on TopMetal2 through TopVia2 over the ring
+     - DRC and LVS of baira_cdac in the array's sign-off configuration
+   * - 12: facing TOPP and TOPN straps couple by 0.15 to 0.3 pF, where 1 fF
+       was budgeted, and a model that holds TOPN still can't see it
+     - serious
+     - The coupling is counted twice in the 0.35 pF array budget of each side,
+       and the weights are steps of V(TOPP) - V(TOPN)
+     - the array's weight deck (capacitance and coupling figures in the array
+       page); the model's parameter decks and dynamic_range are pending
+   * - 13: at 5 s a clock cycle the benches came to about 205 CPU minutes, over
+       100 minutes of wall time on 2 cores
+     - serious
+     - A budget in CPU minutes for every item, 170 in all, and the converter's
+       cost measured at the three corners after the driver rework
+     - CPU times in the README, from the clean-clone CI run
+   * - 14: a fine-range sine of -6 to 106 mV misses codes 507 to 511 at an
+       offset of +7 mV
+     - serious
+     - The fine sine spans -12 to 112 mV
+     - pending: model bench and the code-density script's offset test
+   * - 15: point symmetry about the array centre mapped P sites onto N sites,
+       and the edge columns had other neighbours than the inner ones
+     - minor
+     - Column order mirrored about the centre (P N N P), and each P group
+       point-symmetric about the centre of the P sites
+     - weight_error row of the array's sign-off configuration
+   * - 16: bus trunks under the gaps between Metal5 plates see the TopMetal1
+       straps (about 1.8 fF for the MSB trunk)
+     - minor
+     - Trunks run under the plates
+     - bottom-plate coupling figures of the weight deck, in the array page
+   * - 17: raw extracted weights against 2^k x 10 fF fail a correct array,
+       because each strap adds about 1.3% over its own unit
+     - minor
+     - The row judges 512 w_k / sum of w against 2^k
+     - weight_error row of the array's sign-off configuration
