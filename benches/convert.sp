@@ -11,8 +11,8 @@ VRL vrl_src 0 0.2
 VCM vcm_src 0 0.7
 VINN vinn_src 0 0.2
 
-* power-down raised at 20 ns and released at 200 ns
-VPD pd_src 0 pwl(0 0 20n 0 21n {vddd} 200n {vddd} 201n 0)
+* power-down raised at 20 ns, which clears the logic, and released at 40 ns
+VPD pd_src 0 pwl(0 0 20n 0 21n {vddd} 40n {vddd} 41n 0)
 
 * inputs at code centres, the first sampled right after the release, each
 * stepped in a 10 ns ramp during the bits of the conversion before it
@@ -26,11 +26,12 @@ VSIG signal 0 pwl(
 
 XBENCH signal vinn_src pd_src vrh_src vrf_src vrl_src vcm_src
 + data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 range valid
-+ vdda vddd 0 bench_converter
++ vdda vddd 0 bench_converter pin0={vdd}
 
 * the run starts from a power-up in power-down, because the operating point
-* of floating top plates is singular at slow_cold
-.tran 1n 6.55u uic
+* of floating top plates is singular at slow_cold; the ibias pin starts at vdda,
+* where power-down leaves it
+.tran 1n 6.3u uic
 .control
 save v(valid) v(range) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6)
 + v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(pd_src) v(vddd) v(signal) v(vinn_src)

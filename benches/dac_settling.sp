@@ -52,29 +52,32 @@ XBHID hid hir_in vddd 0 sg13g2_buf_1
 * array
 XDAC topp topn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd bn 0 baira_cdac
 
+* shared phases
+XPH smp sin sinb ref refb vdda 0 baira_nonoverlap
+
 * bottom-plate switches, one row of sizing/tables/bitswitch_groups.csv a group
-XS8 bp8 vinp vrefh vrl smp hi8 vdda 0 baira_bitswitch wn_in=64.0u wp_in=64.0u
-+ wn_hi=7.7u wp_hi=7.7u wn_lo=5.15u wd=0.65u
-XS7 bp7 vinp vrefh vrl smp hi7 vdda 0 baira_bitswitch wn_in=32.25u wp_in=32.25u
-+ wn_hi=3.85u wp_hi=3.85u wn_lo=2.6u wd=0.35u
-XS6 bp6 vinp vrefh vrl smp hi6 vdda 0 baira_bitswitch wn_in=16.35u wp_in=16.35u
+XS8 bp8 vinp vrefh vrl sin sinb refb hi8 vdda 0 baira_bitswitch wn_in=64.0u wp_in=64.0u
++ wn_hi=7.7u wp_hi=7.7u wn_lo=5.15u wd=0.3u
+XS7 bp7 vinp vrefh vrl sin sinb refb hi7 vdda 0 baira_bitswitch wn_in=32.25u wp_in=32.25u
++ wn_hi=3.85u wp_hi=3.85u wn_lo=2.6u wd=0.3u
+XS6 bp6 vinp vrefh vrl sin sinb refb hi6 vdda 0 baira_bitswitch wn_in=16.35u wp_in=16.35u
 + wn_hi=1.95u wp_hi=1.95u wn_lo=1.3u wd=0.3u
-XS5 bp5 vinp vrefh vrl smp hi5 vdda 0 baira_bitswitch wn_in=8.4u wp_in=8.4u
+XS5 bp5 vinp vrefh vrl sin sinb refb hi5 vdda 0 baira_bitswitch wn_in=8.4u wp_in=8.4u
 + wn_hi=1.0u wp_hi=1.0u wn_lo=0.65u wd=0.3u
-XS4 bp4 vinp vrefh vrl smp hi4 vdda 0 baira_bitswitch wn_in=4.4u wp_in=4.4u
+XS4 bp4 vinp vrefh vrl sin sinb refb hi4 vdda 0 baira_bitswitch wn_in=4.4u wp_in=4.4u
 + wn_hi=0.5u wp_hi=0.5u wn_lo=0.35u wd=0.3u
-XS3 bp3 vinp vrefh vrl smp hi3 vdda 0 baira_bitswitch wn_in=2.45u wp_in=2.45u
+XS3 bp3 vinp vrefh vrl sin sinb refb hi3 vdda 0 baira_bitswitch wn_in=2.45u wp_in=2.45u
 + wn_hi=0.3u wp_hi=0.3u wn_lo=0.3u wd=0.3u
-XS2 bp2 vinp vrefh vrl smp hi2 vdda 0 baira_bitswitch wn_in=1.45u wp_in=1.45u
+XS2 bp2 vinp vrefh vrl sin sinb refb hi2 vdda 0 baira_bitswitch wn_in=1.45u wp_in=1.45u
 + wn_hi=0.3u wp_hi=0.3u wn_lo=0.3u wd=0.3u
-XS1 bp1 vinp vrefh vrl smp hi1 vdda 0 baira_bitswitch wn_in=0.95u wp_in=0.95u
+XS1 bp1 vinp vrefh vrl sin sinb refb hi1 vdda 0 baira_bitswitch wn_in=0.95u wp_in=0.95u
 + wn_hi=0.3u wp_hi=0.3u wn_lo=0.3u wd=0.3u
-XS0 bp0 vinp vrefh vrl smp hi0 vdda 0 baira_bitswitch wn_in=0.7u wp_in=0.7u
+XS0 bp0 vinp vrefh vrl sin sinb refb hi0 vdda 0 baira_bitswitch wn_in=0.7u wp_in=0.7u
 + wn_hi=0.3u wp_hi=0.3u wn_lo=0.3u wd=0.3u
-XSD bpd vinp vrefh vrl smp hid vdda 0 baira_bitswitch wn_in=0.7u wp_in=0.7u
+XSD bpd vinp vrefh vrl sin sinb refb hid vdda 0 baira_bitswitch wn_in=0.7u wp_in=0.7u
 + wn_hi=0.3u wp_hi=0.3u wn_lo=0.3u wd=0.3u
 
-XSMP topp topn vcm vinn vrl bn top smp vdda 0 baira_sampler
+XSMP topp topn vcm vinn vrl bn top sin sinb ref vdda 0 baira_sampler
 XREF vrefh vrh vrf coarse vdda 0 baira_refsel
 
 * comparator gate load
@@ -118,5 +121,15 @@ CGN topn 0 250f
 .meas tran range_end_v find par('v(topp)-v(topn)') at={4*T-e}
 .meas tran settle_range_lsb param='abs(range_35_v-range_end_v)/((fine_end_v-fine_start_v)/256)'
 .meas tran settle_coarse_lsb param='abs(coarse_35_v-coarse_end_v)/(8*(fine_end_v-fine_start_v)/256)'
+
+
+
+* break-before-make: a switch's drive is how far its gate has left the off level (the
+* larger of nmos and pmos for a tg), and of each pair of switches on one bottom plate
+* the smaller drive counts; its peak over the run stays below the threshold of the
+* switches only when no two of them are on at once
+.meas tran overlap8_v max par('max(max(min(max(v(sin),v(vdda)-v(sinb)),max(v(xs8.ghi),v(vdda)-v(xs8.phi))),min(max(v(sin),v(vdda)-v(sinb)),v(xs8.glo))),min(max(v(xs8.ghi),v(vdda)-v(xs8.phi)),v(xs8.glo)))') from=1n to={9*T}
+.meas tran overlap0_v max par('max(max(min(max(v(sin),v(vdda)-v(sinb)),max(v(xs0.ghi),v(vdda)-v(xs0.phi))),min(max(v(sin),v(vdda)-v(sinb)),v(xs0.glo))),min(max(v(xs0.ghi),v(vdda)-v(xs0.phi)),v(xs0.glo)))') from=1n to={9*T}
+.meas tran overlapn_v max par('min(max(v(sin),v(vdda)-v(sinb)),v(ref))') from=1n to={9*T}
 
 .end

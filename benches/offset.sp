@@ -11,24 +11,20 @@ VRL vrl_src 0 0.2
 VCM vcm_src 0 0.7
 VINN vinn_src 0 0.2
 
-* power-down raised at 20 ns and released at 100 ns, after a clock edge has
-* cleared the logic
-VPD pd_src 0 pwl(0 0 20n 0 21n {vddd} 100n {vddd} 101n 0)
+* power-down raised at 20 ns, which clears the logic, and released at 40 ns
+VPD pd_src 0 pwl(0 0 20n 0 21n {vddd} 40n {vddd} 41n 0)
 
 * the mid-fine input, 256.5 fine LSB above the column reference
 VSIG signal 0 0.250098
 
 XBENCH signal vinn_src pd_src vrh_src vrf_src vrl_src vcm_src
 + data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 range valid
-+ vdda vddd 0 bench_converter
-
-* a tighter truncation tolerance, because a few mismatch samples stalled with
-* timestep too small at clock edges under the default
-.option trtol=1
++ vdda vddd 0 bench_converter pin0={vdd}
 
 * the run starts from a power-up in power-down, because the operating point
-* of floating top plates is singular at slow_cold
-.tran 1n 1.45u uic
+* of floating top plates is singular at slow_cold; the ibias pin starts at vdda,
+* where power-down leaves it
+.tran 1n 1.28u uic
 .control
 save v(valid) v(range) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6)
 + v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(pd_src) v(vddd) v(signal) v(vinn_src)

@@ -17,11 +17,12 @@ VSIG signal 0 0.6
 
 XBENCH signal vinn_src pd_src vrh_src vrf_src vrl_src vcm_src
 + data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 range valid
-+ vdda vddd 0 bench_converter
++ vdda vddd 0 bench_converter pin0={vdd}
 
 * the current is read from the transient once the clock has set every node
 * the run starts from a power-up in power-down, because the operating point
-* of floating top plates is singular at slow_cold
+* of floating top plates is singular at slow_cold; the ibias pin starts at vdda,
+* where power-down leaves it
 .tran 0.5n 1u uic
 .control
 save i(vdda)

@@ -3,19 +3,21 @@
 * ibias feed: kit pmos output device on vdda, mirrored from an ideal 5 uA
 * reference on its own rail, so the bias current is drawn from vdda and stops
 * when the macro opens its pin
-.subckt bench_ibias VDDA IBIAS VSS
+.subckt bench_ibias VDDA IBIAS VSS pin0=0
 VRAIL rail VSS {vdd}
 IREF gate VSS 5u
 XMREF gate gate rail rail sg13_lv_pmos w=4u l=2u
 XMOUT IBIAS gate VDDA VDDA sg13_lv_pmos w=4u l=2u
-CPIN IBIAS VSS 1p
+CPIN IBIAS VSS 1p ic={pin0}
 .ends bench_ibias
 
 * converter in its bench: the port table's source impedances, 12 MHz clock with
 * 1 ns edges, 10 fF on every digital output
+* pin0 is where a run with uic starts the ibias pin; a run that begins in
+* power-down starts it at vdda, where the opened pin sits
 .subckt bench_converter SIGNAL VINN_SRC PD_SRC VRH_SRC VRF_SRC VRL_SRC VCM_SRC
 + DATA11 DATA10 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 RANGE VALID
-+ VDDA VDDD VSS
++ VDDA VDDD VSS pin0=0
 RINP SIGNAL vinp 1k
 RINN VINN_SRC vinn 1k
 RRH VRH_SRC vrh 100
@@ -25,7 +27,7 @@ RCM VCM_SRC vcm 100
 VCLK clk_src VSS pulse(0 {vddd} 0 1n 1n {0.5/12e6-1n} {1/12e6})
 RCLK clk_src clk 50
 RPD PD_SRC pd 50
-XIB VDDA ibias VSS bench_ibias
+XIB VDDA ibias VSS bench_ibias pin0={pin0}
 XADC VDDA VDDD VSS vinp vinn vrh vrf vrl vcm ibias clk pd
 + DATA11 DATA10 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 RANGE VALID baira_adc
 CD11 DATA11 VSS 10f

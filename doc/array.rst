@@ -12,7 +12,9 @@ also places the estimated wire loads.
 Each P group has a baira_bitswitch that puts its bottom plate on VINP, VREFH
 or VRL. baira_sampler holds both top plates on VCM and puts BN on VINN or VRL.
 baira_refsel feeds VREFH from VRH in the coarse range and from VRF otherwise.
-Every control arrives at VDDD levels and is decoded on VDDA inside the cell.
+baira_nonoverlap turns SMP into the gates of every sampling switch and the
+enable of every reference switch. Every control arrives at VDDD levels and is
+decoded on VDDA inside the cells.
 
 Cells
 -----
@@ -21,18 +23,19 @@ Cells
 Cell             Ports                                                       Parameters
 ===============  ==========================================================  ==========================================
 baira_cdac       TOPP TOPN BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD BN VSS    none
-baira_bitswitch  BP VINP VREFH VRL SMP HI VDDA VSS                           wn_in wp_in wn_hi wp_hi wn_lo wd
-baira_sampler    TOPP TOPN VCM VINN VRL BN TOP SMP VDDA VSS                  none
+baira_bitswitch  BP VINP VREFH VRL SIN SINB REFB HI VDDA VSS                 wn_in wp_in wn_hi wp_hi wn_lo wd
+baira_sampler    TOPP TOPN VCM VINN VRL BN TOP SIN SINB REF VDDA VSS         none
+baira_nonoverlap SMP SIN SINB REF REFB VDDA VSS                              none
 baira_refsel     VREFH VRH VRF COARSE VDDA VSS                               none
 ===============  ==========================================================  ==========================================
 
 =========================  ===================================================
 Control                    Switch that is on
 =========================  ===================================================
-SMP high                   TG from BP to VINP, TG from BN to VINN
+SMP high (SIN high)        TG from BP to VINP, TG from BN to VINN
 SMP low, HI high           TG from BP to VREFH
 SMP low, HI low            NMOS from BP to VRL
-SMP low                    NMOS from BN to VRL
+SMP low (REF high)         NMOS from BN to VRL
 TOP high                   TGs from TOPP and TOPN to VCM
 COARSE high                PMOS from VREFH to VRH
 COARSE low                 NMOS from VREFH to VRF
@@ -86,17 +89,35 @@ The reference selector has a 32 um pmos to VRH and a 24 um nmos to VRF, about
 Drivers
 -------
 
-Each switch has its own break-before-make driver. The enable of a switch is
-a NOR of its decoded request and the nmos gate nets of the other switches of
-the cell, and the pmos gate of a TG falls one inverter ahead of the nmos gate
-rises, so a switch turns on only after the other ones are off. Only the
-driver devices that turn a switch off are sized with the group (wd); the
-turn-on devices stay at the minimum, which slows the make edge and leaves
-less leakage in power-down.
+The sampling and reference switches never conduct at once, and the
+non-overlap between them is made once for the whole array. baira_nonoverlap
+drives the shared sampling gates (SIN for every nmos, SINB for every pmos)
+and the reference enable (REFB to the bitswitches, REF to the N array's VRL
+switch). When SMP falls, SINB rises, SIN falls after it, and REFB falls only
+once SIN is low. When SMP rises, REFB rises first, and SIN waits until REF is
+low and until a replica of the 256-unit group's VREFH gate path has turned
+off. The replica has the same devices and gate loads as that path, so it
+tracks it over process, supply and temperature, and the smaller groups turn
+off sooner.
+
+Inside each baira_bitswitch only VREFH and VRL are interlocked. The VRL gate
+is a NOR of REFB, HI and the VREFH nmos gate, and the VREFH enable is a NOR of
+REFB, the inverted HI and the VRL gate. The VREFH pmos gate rises one
+inverter before the nmos gate falls, so the VRL switch closes only after both
+VREFH devices are off. A bitswitch holds 23 devices and baira_nonoverlap 28,
+against 47 in each bitswitch and 18 more in the sampler when every cell made
+its own non-overlap, so the converter holds 230 fewer transistors.
+
+The turn-off devices of every gate are sized at a fan-out of 100 (wd, and the
+sample_driver row of sizing/tables/switch_sizes.csv for the shared gates:
+1.4 um of nmos and 2.8 um of pmos for 135.65 um of nmos and 132.65 um of pmos
+sampling gates). The turn-on devices stay near the minimum, which slows the
+make edges and leaves less leakage in power-down. The largest VREFH gate is
+7.7 um, so wd is at the 0.3 um floor in every group.
 
 Logic nmos are at the minimum length, because at fast_hot an off nmos leaks
 about 0.5 nA whatever its width and its leakage rises with length
-(sizing/tables/switch_leakage.csv). Logic pmos are at 0.3 um.
+(sizing/tables/switch_leakage.csv). Logic pmos are at 0.2 or 0.3 um.
 
 Estimated wire loads
 --------------------

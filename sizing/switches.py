@@ -43,6 +43,7 @@ W_MIN = 0.3
 UNIT_STEP = 0.01
 WIDTH_STEP = 0.05
 DRIVER_FANOUT = 100
+BN_PMOS = 1.0
 
 
 def ron_deck():
@@ -215,8 +216,10 @@ def size(ron, cap):
         sample = max(units * wn_unit, 256 * wn_unit * group_load / msb_load)
         wn_in = step(sample)
         wp_in = step(sample * ratio)
-        groups.append([name, units, wn_in, wp_in, step(units * wn_ref), step(units * wn_ref),
-                       step(units * wn_lo), step(max(wn_in, wp_in) / DRIVER_FANOUT)])
+        wn_hi = step(units * wn_ref)
+        wn_low = step(units * wn_lo)
+        groups.append([name, units, wn_in, wp_in, wn_hi, wn_hi, wn_low,
+                       step(max(wn_hi, wn_low) / DRIVER_FANOUT)])
 
     # reference selector
     wp_vrh = np.ceil(at_level(levels, rp, 1.0) / R_REFSEL)
@@ -231,6 +234,14 @@ def size(ron, cap):
     rows.append(["bn_switch", "nmos", wn_bn, "", 0.2, f"{r_lo_um / wn_bn:.0f}",
                  "the nmos of the vinn tg and the vrl nmos; the pmos of the tg is kept at 1 um "
                  "because it is off at 0.2 V"])
+
+    # shared sampling gates of baira_nonoverlap, turn-off devices at the same fan-out
+    gate_n = sum(group[2] for group in groups) + wn_bn
+    gate_p = sum(group[3] for group in groups) + BN_PMOS
+    wn_drive = step(gate_n / DRIVER_FANOUT)
+    rows.append(["sample_driver", "inverters", wn_drive, step(2 * wn_drive), "", "",
+                 f"turn-off devices for {gate_n:.2f} um of nmos and {gate_p:.2f} um of pmos "
+                 f"sampling gates at a fan-out of {DRIVER_FANOUT}"])
 
     rows.append(["minimum_width", "any", W_MIN, W_MIN, "", "", "floor for the small groups"])
     return rows, groups

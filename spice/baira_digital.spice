@@ -33,7 +33,7 @@ AOUT [smp_d top_d hi9_d hi8_d hi7_d hi6_d hi5_d hi4_d hi3_d hi2_d hi1_d hi0_d
 + input_load=1f t_rise=80p t_fall=80p
 
 * output buffers, larger where a pin fans out to switch drivers
-XTX_SMP SMP smp_tx VDDD VSS sg13g2_buf_8
+XTX_SMP SMP smp_tx VDDD VSS sg13g2_buf_1
 XTX_TOP TOP top_tx VDDD VSS sg13g2_buf_4
 XTX_HI9 HI9 hi9_tx VDDD VSS sg13g2_buf_4
 XTX_HI8 HI8 hi8_tx VDDD VSS sg13g2_buf_2

@@ -1,5 +1,5 @@
 * baira_sampler, hand-written
-.subckt baira_sampler TOPP TOPN VCM VINN VRL BN TOP SMP VDDA VSS
+.subckt baira_sampler TOPP TOPN VCM VINN VRL BN TOP SIN SINB REF VDDA VSS
 
 * top-plate drivers
 * one pair of gate nets serves both sides, so the charge injected at the opening
@@ -19,29 +19,10 @@ XSPP TOPP ptop VCM VDDA sg13_lv_pmos w=49u l=0.13u ng=24
 XSNN TOPN ntop VCM VSS sg13_lv_nmos w=1u l=0.13u
 XSNP TOPN ptop VCM VDDA sg13_lv_pmos w=49u l=0.13u ng=24
 
-* n bottom plate, break-before-make
-XSMN smpb SMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XSMP smpb SMP VDDA VDDA sg13_lv_pmos w=0.5u l=0.3u
-XASN1 as smpb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XASN2 as gr VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XASP1 asx smpb VDDA VDDA sg13_lv_pmos w=1u l=0.3u
-XASP2 as gr asx VDDA sg13_lv_pmos w=1u l=0.3u
-XARN1 ar SMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XARN2 ar gs VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XARP1 arx SMP VDDA VDDA sg13_lv_pmos w=1u l=0.3u
-XARP2 ar gs arx VDDA sg13_lv_pmos w=1u l=0.3u
-XDSN1 ps as VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDSP1 ps as VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u
-XDSN2 gs ps VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDSP2 gs ps VDDA VDDA sg13_lv_pmos w=0.5u l=0.3u
-XDRN1 pr ar VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDRP1 pr ar VDDA VDDA sg13_lv_pmos w=0.5u l=0.3u
-XDRN2 gr pr VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDRP2 gr pr VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u
-
 * n bottom-plate switches, bn_switch row of sizing/tables/switch_sizes.csv
 * the pmos of the vinn gate is kept small because it is off at 0.2 V
-XBSN BN gs VINN VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XBSP BN ps VINN VDDA sg13_lv_pmos w=1u l=0.13u
-XBRN BN gr VRL VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* gates are the shared phases of baira_nonoverlap, which never overlap
+XBSN BN SIN VINN VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XBSP BN SINB VINN VDDA sg13_lv_pmos w=1u l=0.13u
+XBRN BN REF VRL VSS sg13_lv_nmos w=4u l=0.13u ng=2
 .ends baira_sampler
