@@ -4,7 +4,9 @@ BAIRA input-referred offset at one mid-fine input
 
 * supplies and references
 VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
+* the digital supply ramps over the first nanosecond, so the input receivers
+* never pass a glitch from the uic start to the logic
+VDDD vddd 0 pwl(0 0 1n {vddd})
 VRH vrh_src 0 1.0
 VRF vrf_src 0 0.3
 VRL vrl_src 0 0.2

@@ -137,33 +137,69 @@ attenuation of 0.924 at typical gives 0.42 pF on each top plate, within the
 Measured figures
 ----------------
 
-Schematic, dac_settling (design deck benches/dac_settling.sp, private
-configuration build/dev/array.toml), with the bench source impedances, kit
-buffers on the controls and 0.25 pF on each top plate. The sampling error is
-the difference of bottom and top plate against VINP minus VCM at the source,
+Schematic, dac_settling (design deck benches/dac_settling.sp, configuration
+design/baira_design.toml), with the bench source impedances, kit buffers on
+the controls and 0.25 pF on each top plate. The sampling error is the
+difference of bottom and top plate against VINP minus VCM at the source,
 just before the top plates open, for a 0.8 V step to 1.0 V and for a step to
 0.575 V with the 256-unit group coming from VRH. Settling is read 35 ns after
 the rising edge, against the end of the cycle, in LSB of that range.
 
+The overlap is the break-before-make figure. For every switch the deck takes
+how far its gate has left the off level (the nmos gate above VSS, the pmos
+gate below VDDA, the larger of the two for a TG), and for every pair of
+switches on one bottom plate the smaller of the two. The overlap is the peak
+of that over the run, for the 256-unit group, the unit group and BN, and it
+must stay well below the threshold of the switches. The cycles of the deck
+hold every change between VINP, VREFH and VRL in both directions.
+
 ====================================  ========  =========  ========  ==========
 Figure                                typical   slow_cold  fast_hot  Budget
 ====================================  ========  =========  ========  ==========
-Sampling time constant (ns)           7.78      11.16      6.84      12
-Sampling error, worst group (LSB)     0.006     0.028      0.024     0.25
+Sampling time constant (ns)           7.79      11.16      6.85      12
+Sampling error, worst group (LSB)     0.007     0.027      0.024     0.25
 MSB settling, coarse (LSB)            0.0002    0.0001     0.001     0.25
 MSB settling, fine (LSB)              0.001     0.001      0.007     0.25
 Range cycle settling (fine LSB)       0.002     0.002      0.033     0.25
 TOPP at the end of the range cycle    0.058 V   0.053 V    0.065 V
-Highest TOPP, cycles 3 and 4          0.766 V   0.757 V    0.774 V
+Highest TOPP, cycles 3 and 4          0.776 V   0.767 V    0.783 V
 Attenuation                           0.924     0.930      0.916
+Overlap, worst of three cells (V)     0.039     0.030      0.050     0.2
 ====================================  ========  =========  ========  ==========
 
-The analog supply current of the ten bottom-plate switches, the sampler and
-the reference selector in power-down (TOP high, SMP, HI and COARSE low) is
-111 nA at fast_hot, from a transient in a private leakage deck: 96 nA for the
-bottom-plate switches, 7.5 nA for the sampler and 7.8 nA for the reference
-selector. Power-down leakage was not run at the other corners.
+At the four crossings of design/baira_design.toml the same deck gives:
 
-The deck takes about 50 s of CPU at each corner on this machine. The solver
-tolerance is reltol = 1e-4, so figures below a few microvolts are at the
-resolution of the run. No run with mismatch was made.
+==========================  ========  ========  ========  ========  =========
+Figure                      ss, typ   ff, 1.08  ss, bcs   ff, wcs   Budget
+==========================  ========  ========  ========  ========  =========
+Sampling time constant (ns) 10.34     7.50      9.50      8.04      12
+Sampling error (LSB)        0.011     0.055     0.004     0.025     0.25
+MSB settling, coarse (LSB)  0.0003    0.002     0.0001    0.001     0.25
+MSB settling, fine (LSB)    0.002     0.004     0.001     0.006     0.25
+Range cycle settling (LSB)  0.004     0.022     0.001     0.030     0.25
+Overlap (V)                 0.030     0.044     0.030     0.049     0.2
+==========================  ========  ========  ========  ========  =========
+
+The columns are slow_cold_typical_passives, fast_hot_low_supply,
+slow_fast_passives and fast_slow_passives. The overlap is set by the small
+swing that the bottom plates couple onto an open sampling gate, not by the
+drivers. The same figure for the drivers of the first cut, where each
+bitswitch made its own non-overlap, was 0.054 V at fast_hot_low_supply. A
+figure that counts the gate drive over the lower terminal of each switch
+instead reaches 0.23 V at that corner when SMP rises. That is not an overlap
+of the drivers: the top plates return to VCM at the same edge and lift the
+256-unit bottom plate and VREFH to about 1.29 V, above VDDA (1.08 V), while
+both pmos gates are at VDDA.
+
+The analog supply current of the ten bottom-plate switches, the sampler and
+the reference selector in power-down (TOP high, SMP, HI and COARSE low) was
+111 nA at fast_hot with the drivers of the first cut, from a transient in a
+private leakage deck: 96 nA for the bottom-plate switches, 7.5 nA for the
+sampler and 7.8 nA for the reference selector. That deck was not rerun with
+the shared drivers. The whole converter's powerdown bench gives 0.158 uA at
+fast_hot.
+
+The deck takes about 20 to 27 s of CPU at each corner on this machine,
+against 50 to 80 s with the drivers of the first cut. The solver tolerance is
+reltol = 1e-4, so figures below a few microvolts are at the resolution of the
+run. No run with mismatch was made.
