@@ -18,10 +18,11 @@ CLK high for 7 to 10 ps about 20 ps into the run. In the failing samples, PD
 fell again a few picoseconds before CLK, and after that the co-simulation
 never passed TOP's change to ngspice. TOP is the OR of PD and two registers,
 so the logic itself held it high, but the bridge output stayed at 0 even
-through the power-down at 20 ns. A sample that failed with the bench of the
-first cut (PD released at 100 ns, ibias pin starting at 0 V) failed in the
-same way, so the new drivers were not the cause. Which sample is hit depends
-on picoseconds of analog timing, which mismatch moves.
+through the power-down at 20 ns. The failing sample, rerun with the earlier
+power-down timing (release at 100 ns, ibias pin starting at 0 V), failed in
+the same way. Which sample is hit depends on a few picoseconds of timing in
+the receivers, which mismatch moves, so a passing set of samples from an
+earlier netlist does not show that the hazard was absent.
 
 Fix
 ---
