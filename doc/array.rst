@@ -196,8 +196,8 @@ the reference selector in power-down (TOP high, SMP, HI and COARSE low) was
 111 nA at fast_hot with the drivers of the first cut, from a transient in a
 private leakage deck: 96 nA for the bottom-plate switches, 7.5 nA for the
 sampler and 7.8 nA for the reference selector. That deck was not rerun with
-the shared drivers. The whole converter's powerdown bench gives 0.158 uA at
-fast_hot.
+the shared drivers. The powerdown testbench of the whole converter
+(signoff/baira.toml, fast_hot, schematic) gives 0.158 uA.
 
 The deck takes about 20 to 27 s of CPU at each corner on this machine,
 against 50 to 80 s with the drivers of the first cut. The solver tolerance is
