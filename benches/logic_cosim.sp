@@ -12,7 +12,9 @@ baira_digital co-simulation: sar logic under icarus behind its kit cells
 .csparam release = {release}
 
 * supplies
-VDDD vddd 0 {vddd}
+* the digital supply ramps over the first nanosecond, because a receiver that
+* starts powered glitches at 20 ps and can hide a control from the logic
+VDDD vddd 0 pwl(0 0 1n {vddd})
 
 * clock and power-down through 50 ohm
 VCLK clk_source 0 pulse(0 {vddd} {edge} 1n 1n {period/2 - 1n} {period})

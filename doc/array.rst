@@ -280,9 +280,11 @@ extraction, DRC, LVS and the layout fault.
 Measured figures
 ----------------
 
-Schematic, dac_settling (design deck benches/dac_settling.sp, configuration
-design/baira_design.toml), with the bench source impedances, kit buffers on
-the controls and 0.25 pF on each top plate. The sampling error is the
+Extracted array with schematic switches, dac_settling (design deck
+benches/dac_settling.sp, configuration design/baira_design.toml, run by
+``make design DECK=dac_settling CORNER=...`` and ``make crossings``), with the
+bench source impedances, kit buffers on the controls and 0.25 pF on each top
+plate for the comparator's gate. The sampling error is the
 difference of bottom and top plate against VINP minus VCM at the source,
 just before the top plates open, for a 0.8 V step to 1.0 V and for a step to
 0.575 V with the 256-unit group coming from VRH. Settling is read 35 ns after
@@ -299,15 +301,15 @@ hold every change between VINP, VREFH and VRL in both directions.
 ====================================  ========  =========  ========  ==========
 Figure                                typical   slow_cold  fast_hot  Budget
 ====================================  ========  =========  ========  ==========
-Sampling time constant (ns)           7.79      11.16      6.85      12
-Sampling error, worst group (LSB)     0.007     0.027      0.024     0.25
-MSB settling, coarse (LSB)            0.0002    0.0001     0.001     0.25
+Sampling time constant (ns)           8.04      11.52      7.06      12
+Sampling error, worst group (LSB)     0.007     0.036      0.024     0.25
+MSB settling, coarse (LSB)            0.0002    0.0004     0.001     0.25
 MSB settling, fine (LSB)              0.001     0.001      0.007     0.25
-Range cycle settling (fine LSB)       0.002     0.002      0.033     0.25
-TOPP at the end of the range cycle    0.058 V   0.053 V    0.065 V
-Highest TOPP, cycles 3 and 4          0.776 V   0.767 V    0.783 V
-Attenuation                           0.924     0.930      0.916
-Overlap, worst of three cells (V)     0.039     0.030      0.050     0.2
+Range cycle settling (fine LSB)       0.002     0.002      0.031     0.25
+TOPP at the end of the range cycle    0.059 V   0.054 V    0.065 V
+Highest TOPP, cycles 3 and 4          0.778 V   0.768 V    0.787 V
+Attenuation                           0.901     0.909      0.893
+Overlap, worst of three cells (V)     0.038     0.031      0.049     0.2
 ====================================  ========  =========  ========  ==========
 
 At the four crossings of design/baira_design.toml the same deck gives:
@@ -315,12 +317,13 @@ At the four crossings of design/baira_design.toml the same deck gives:
 ==========================  ========  ========  ========  ========  =========
 Figure                      ss, typ   ff, 1.08  ss, bcs   ff, wcs   Budget
 ==========================  ========  ========  ========  ========  =========
-Sampling time constant (ns) 10.34     7.50      9.50      8.04      12
-Sampling error (LSB)        0.011     0.055     0.004     0.025     0.25
-MSB settling, coarse (LSB)  0.0003    0.002     0.0001    0.001     0.25
-MSB settling, fine (LSB)    0.002     0.004     0.001     0.006     0.25
-Range cycle settling (LSB)  0.004     0.022     0.001     0.030     0.25
-Overlap (V)                 0.030     0.044     0.030     0.049     0.2
+Sampling time constant (ns) 10.70     7.73      9.86      8.27      12
+Sampling error (LSB)        0.015     0.055     0.005     0.025     0.25
+MSB settling, coarse (LSB)  0.0000    0.002     0.0002    0.001     0.25
+MSB settling, fine (LSB)    0.001     0.004     0.001     0.006     0.25
+Range cycle settling (LSB)  0.004     0.021     0.001     0.029     0.25
+Attenuation                 0.901     0.901     0.892     0.909
+Overlap (V)                 0.030     0.044     0.031     0.049     0.2
 ==========================  ========  ========  ========  ========  =========
 
 The columns are slow_cold_typical_passives, fast_hot_low_supply,
@@ -334,13 +337,11 @@ of the drivers: the top plates return to VCM at the same edge and lift the
 256-unit bottom plate and VREFH to about 1.29 V, above VDDA (1.08 V), while
 both pmos gates are at VDDA.
 
-The analog supply current of the ten bottom-plate switches, the sampler and
-the reference selector in power-down (TOP high, SMP, HI and COARSE low) was
-111 nA at fast_hot with the drivers of the first cut, from a transient in a
-private leakage deck: 96 nA for the bottom-plate switches, 7.5 nA for the
-sampler and 7.8 nA for the reference selector. That deck was not rerun with
-the shared drivers. The powerdown testbench of the whole converter
-(signoff/baira.toml, fast_hot, schematic) gives 0.158 uA.
+The analog supply current of the whole converter in power-down is given by
+the powerdown testbench (signoff/baira.toml, fast_hot) in the README. The
+split between the bottom-plate switches, the sampler and the reference
+selector was measured with the drivers of the first cut only, in a deck that
+no commit holds, so it is not given here.
 
 The deck takes about 20 to 27 s of CPU at each corner on this machine,
 against 50 to 80 s with the drivers of the first cut. The solver tolerance is

@@ -211,6 +211,82 @@ read on the fine pass's 50 uV steps.
 Array, switches and converter
 -----------------------------
 
-The results of dac_settling, offset without mismatch and powerdown at the
-crossings are added from the run that follows the rework of the switch
-drivers.
+Every figure below is from the extracted array with schematic switches and
+the shared non-overlap drivers, in one run of ``make crossings
+CROSSING_BENCHES="dac_settling offset powerdown"`` (design/baira_design.toml).
+The offset and powerdown testbenches hold the whole converter. Every block
+works and meets its budget or row at every crossing, and none needed a change.
+
+.. list-table:: dac_settling, offset and powerdown
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold_typical_passives
+     - fast_hot_low_supply
+     - slow_fast_passives
+     - fast_slow_passives
+     - Budget or row
+   * - Sampling time constant, ns
+     - 10.70
+     - 7.73
+     - 9.86
+     - 8.27
+     - 12
+   * - Sampling error, worst group, LSB
+     - 0.015
+     - 0.055
+     - 0.005
+     - 0.025
+     - 0.25
+   * - MSB settling, coarse, LSB
+     - 0.0000
+     - 0.002
+     - 0.0002
+     - 0.001
+     - 0.25
+   * - MSB settling, fine, LSB
+     - 0.001
+     - 0.004
+     - 0.001
+     - 0.006
+     - 0.25
+   * - Range cycle settling, fine LSB
+     - 0.004
+     - 0.021
+     - 0.001
+     - 0.029
+     - 0.25
+   * - Attenuation
+     - 0.901
+     - 0.901
+     - 0.892
+     - 0.909
+     -
+   * - Break-before-make overlap, V
+     - 0.030
+     - 0.044
+     - 0.031
+     - 0.049
+     - 0.2
+   * - Offset without mismatch, mV
+     - -0.0003
+     - -0.391
+     - -0.0003
+     - -0.196
+     - +/-8 (offset)
+   * - First VALID, us into the run
+     - 1.251
+     - 1.251
+     - 1.251
+     - 1.251
+     - 2 (wake_conversion)
+   * - Power-down current from VDDA, uA
+     - 0.0045
+     - 0.133
+     - 0.0045
+     - 0.159
+     - 2 (powerdown_current), budget 0.5
+
+The offset without mismatch is the code error at the mid-fine input, so
+-0.391 mV is two fine LSB and -0.196 mV one. PD is released 40 ns into the
+run, so the first conversion ends 1.21 us after the release.

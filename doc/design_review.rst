@@ -100,8 +100,10 @@ findings. The last three rows are repairs found in the landed work itself.
    * - 13: at 5 s a clock cycle the benches came to about 205 CPU minutes, over
        100 minutes of wall time on 2 cores
      - serious
-     - A budget in CPU minutes for every item, 170 in all, and the converter's
-       cost measured at the three corners after the driver rework
+     - A budget in CPU minutes for every item, 170 in all. The non-overlap
+       is made once in baira_nonoverlap and the bitswitches interlock only
+       their reference switches (230 fewer transistors), and the decks release
+       PD at 40 ns. The converter costs 3.8 to 4.2 s a clock cycle
      - CPU times in the README, from the clean-clone CI run
    * - 14: a fine-range sine of -6 to 106 mV misses codes 507 to 511 at an
        offset of +7 mV
@@ -124,3 +126,27 @@ findings. The last three rows are repairs found in the landed work itself.
      - minor
      - The row judges 512 w_k / sum of w against 2^k
      - weight_error row of the array's sign-off configuration
+   * - The comparator's .noise estimate held the preamplifier alone, because
+       the latch is in reset at that operating point; with the latch at its
+       evaluation point added the total was 128.0 uV at fast_hot against
+       120 uV
+     - serious
+     - The latch part, referred through the preamplifier's gain, is added in
+       power, and the preamplifier's input pair went from 24/2 um to 48/1 um
+       (same area, so the same offset), which gives 95.9 uV at fast_hot
+     - preamp_noise at the three corners and the four crossings (design
+       configuration), comparator bench for the offset sigma
+   * - The figures of the array and comparator pages came from a
+       configuration that no commit held, so they could not be made again
+     - minor
+     - design/baira_design.toml holds the design decks with the locked corners
+       and the crossings, and ``make design`` and ``make crossings`` run them;
+       CI does not
+     - every figure of the array, comparator and crossings pages names its
+       deck and corner
+   * - The README's run times were measured before the comparator took its
+       final sizes
+     - minor
+     - Measured again after the driver rework, and the CI run's wall and CPU
+       time recorded
+     - the CPU times in the README

@@ -17,7 +17,7 @@ LATCH_LOADS_FF = (5, 10, 20, 50)
 OVERDRIVES_MV = (0.1, 1.0, 10.0, 100.0)
 
 # preamp output common mode at each corner, from the preamp_noise testbench
-LATCH_COMMON_MODE = {"typical": 0.81, "slow_cold": 0.67, "fast_hot": 0.95}
+LATCH_COMMON_MODE = {"typical": 0.80, "slow_cold": 0.66, "fast_hot": 0.94}
 
 
 def inverter_delay(corner, nmos_um, pmos_um, load_ff):
