@@ -1,19 +1,11 @@
 from pathlib import Path
 
 import pytest
+from conftest import figures
 
 import cdac_weights as cw
 
 CASES = Path(__file__).parent / "cases"
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            found[name] = float(value)
-    return found
 
 
 @pytest.mark.parametrize("name", ["array_known.txt", "array_reversed.txt"])

@@ -1,20 +1,12 @@
 from pathlib import Path
 
 import pytest
+from conftest import figures
 
 import conversion_error as ce
 
 CASES = Path(__file__).parent / "cases"
 
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            found[name] = float(value)
-    return found
 
 
 def test_known_answer(capsys):
