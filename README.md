@@ -23,14 +23,16 @@ and every code together, and codes stay consistent across the range boundary.
  VINN ─1k─[sampler]─ BN ─[N array, plates joined]─ TOPN ───────────────────┼──┘
  VCM ─────[sampler: top plates to VCM]                                     │
  IBIAS ───[gated bias mirror]── NBIAS ── preamp tail                       │
- CLK, PD ─[SAR logic]─ SMP, TOP, HI[9:0], COARSE, LEN, PDA ─▶ switch drivers
+ CLK, PD ─[SAR logic]─ SMP ─[nonoverlap]─ SIN, SINB, REF, REFB ─▶ bitswitches, sampler
+                     ─ TOP, HI[9:0], COARSE, LEN, PDA ─▶ switch drivers, comparator, bias
                      ─ DATA[11:0], RANGE, VALID
 ```
 
 | Cell | Contents |
 |---|---|
-| baira_cdac | both arrays, 1024 cap_cmim units of 10 fF |
-| baira_bitswitch | one P bottom plate: TG to VINP, TG to VREFH, nmos to VRL, break-before-make drivers |
+| baira_cdac | both arrays, 1024 cap_cmim units of 10 fF, drawn by layout/baira_cdac.py as one common-centroid layout with a ring of dummy units |
+| baira_nonoverlap | the sampling gates of every bottom-plate switch and the reference enable, made once with break-before-make |
+| baira_bitswitch | one P bottom plate: TG to VINP on the shared sampling gates, TG to VREFH and nmos to VRL interlocked with each other |
 | baira_sampler | top-plate TGs to VCM, the N array's bottom-plate switches |
 | baira_refsel | VREFH from VRH or VRF |
 | baira_preamp, baira_latch | NMOS-pair preamplifier with band-limiting load, StrongARM latch with SR hold |
@@ -42,57 +44,87 @@ A fine result is the word {000, B} and a coarse result {B, 100}.
 
 ## Results
 
-Figures from one `signoff run signoff/baira.toml` of `.ci/run` on a clean
-clone, which ended SIGNOFF OPEN. Every figure comes from the schematic: every
-cell as transistors, the array with estimated wire loads, the logic by
-co-simulation. No layout is drawn yet, so no figure comes from an extracted
-layout, and the model does not exist yet.
+Figures from one `.ci/run` on a clean clone, whose `signoff run
+signoff/baira.toml` ended SIGNOFF OPEN and `signoff run signoff/cdac.toml`
+SIGNOFF PASS. Every converter figure comes from the whole converter with the
+extracted array: baira_cdac is built from layout/baira_cdac.py and extracted by
+the sign-off, while every other cell is simulated from its schematic (none of
+them is drawn yet) and the logic runs by co-simulation. The sign-off's own
+table labels these figures as schematic, because cells other than the array
+have no layout. The comparator figure comes from the comparator alone, on its
+schematic. The model does not exist yet.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| typical_fine_error | 2 LSB | 0 LSB | convert_typical, typical, schematic |
-| typical_coarse_error | 12 LSB | 1 LSB | convert_typical, typical, schematic |
-| power | 200 uW | 49.1 uW | convert_typical, typical, schematic |
-| wake_conversion | 2 us | 1.217 us at each corner | convert, three corners, schematic |
-| fine_error | 2 LSB | 0 LSB at each corner | convert, three corners, schematic |
-| coarse_error | 12 LSB | 1 LSB at each corner | convert, three corners, schematic |
-| offset | +/-8 mV | -2.93 to 4.69 mV (typical -1.76 to 3.32, slow_cold -2.15 to 2.73, fast_hot -2.93 to 4.69) | offset, 16 samples at each corner, schematic |
-| comparator_offset_sigma (stretch) | 2 mV | 1.15 mV sigma | comparator, 16 samples at typical, schematic |
-| powerdown_current | 2 uA | 0.20 uA | powerdown, fast_hot, schematic |
-| model rows, agreement, logic and flow rows | | not built | listed in signoff/pending |
+| Row | Limit | Worst figure | Corner | Margin | Run |
+|---|---|---|---|---|---|
+| typical_fine_error | 2 LSB | 0 LSB | typical | 2 LSB | convert_typical, extracted array |
+| typical_coarse_error | 12 LSB | 2 LSB | typical | 10 LSB | convert_typical, extracted array |
+| power | 200 uW | 50.4 uW | typical | 149.6 uW | convert_typical, extracted array |
+| wake_conversion | 2 us | 1.211 us | slow_cold | 0.789 us | convert, three corners, extracted array |
+| fine_error | 2 LSB | 1 LSB | fast_hot | 1 LSB | convert, three corners, extracted array |
+| coarse_error | 12 LSB | 3 LSB | fast_hot | 9 LSB | convert, three corners, extracted array |
+| offset | +/-8 mV | 2.93 mV | fast_hot, sample 11 | 5.07 mV | offset, 16 samples at each corner, extracted array |
+| powerdown_current | 2 uA | 0.159 uA | fast_hot | 1.84 uA | powerdown, extracted array |
+| comparator_offset_sigma (stretch) | 2 mV | 1.01 mV sigma | typical | 0.99 mV | comparator, 16 samples, schematic |
+| weight_error (signoff/cdac.toml) | 0.1 unit | 0.050 unit | fast_hot | 0.050 unit | cdac_weights, three corners, extracted array |
+| model, agreement, logic and flow rows | | not built | | | listed in signoff/pending |
 
-LSB is a 12-bit LSB (195.3 uV) in the error rows. In the same run the planted
-fault that leaves the IBIAS series switch out of the bias was caught by
-powerdown_current (the faults check), and a `signoff sim` of the patched copy
-read 5.3 uA at fast_hot.
+LSB is a 12-bit LSB (195.3 uV) in the error rows. The offset spans -1.37 to
+1.76 mV at typical, -1.17 to 1.56 mV at slow_cold and -1.95 to 2.93 mV at
+fast_hot. In the same runs the planted fault that leaves the IBIAS series
+switch out of the bias was caught by powerdown_current (5.26 uA at fast_hot),
+and the planted layout fault that puts one BP8 unit on the BP7 track was caught
+by LVS of baira_cdac.
+
+The array passes the kit's DRC with no error and matches its schematic in LVS.
+It covers 24,961 um2. On the extracted array each top plate's capacitance to
+ground plus twice the TOPP to TOPN coupling is 294.6 fF (TOPP) and 303.6 fF
+(TOPN) against the 350 fF budget, and the worst coupling of a P bottom-plate
+net to TOPP outside its own units is 0.59 fF against 1 fF (cdac_weights,
+typical). layout/rules.py finds no violation of LU.b or of the wide-metal
+spacing rules on the built GDS.
+
+The comparator's .noise estimate, preamplifier and latch together, is 73.6,
+63.6 and 95.9 uV rms at typical, slow_cold and fast_hot against the 120 uV
+budget (preamp_noise, design configuration, schematic). It is an estimate,
+because ngspice has no periodic noise analysis. Each block's shortest testbench
+was also run once at the four crossings of the design configuration (slow and
+cold with typical passives, fast and hot at 1.08 V, slow devices with bcs
+passives, fast devices with wcs passives), and every figure met its budget or
+row there. The results are in the Crossings page of doc/.
+
+The macro has no feedback amplifier and no self-biased block, so no stability
+or start-up row applies. The wake-up is shown by wake_conversion.
 
 ## Run times
 
-CPU times of one ngspice run, one thread, on this machine, measured with
-`signoff sim` on the schematic during design, before the comparator took its
-final sizes.
+CPU time of one ngspice run, one thread, on the extracted array, measured with
+`/usr/bin/time` around `signoff sim` on this machine after the driver rework.
 
 | Bench | Simulated | CPU time |
 |---|---|---|
-| convert_typical, typical | 8.55 us, 103 clock cycles | 962 s (9.4 s a cycle) |
-| convert, slow_cold | 6.55 us, 79 cycles | 558 s |
-| convert, fast_hot | 6.55 us, 79 cycles | 631 s |
-| offset, typical, one sample | 1.45 us | 125 s |
-| comparator, typical, one sample | 6.7 us, comparator alone | 23 s |
-| powerdown, fast_hot | 1 us | 42 s |
+| convert_typical, typical | 8.3 us, 100 clock cycles | 418 s (4.2 s a cycle) |
+| convert, typical | 6.3 us, 76 cycles | 351 s (4.6 s a cycle) |
+| convert, slow_cold | 6.3 us, 76 cycles | 349 s (4.6 s a cycle) |
+| convert, fast_hot | 6.3 us, 76 cycles | 355 s (4.7 s a cycle) |
+| offset, one sample | 1.28 us | 72 s at slow_cold, 74 s at typical, 76 s at fast_hot |
+| comparator, one sample | comparator alone | 17 s |
+| powerdown, fast_hot, and its fault rerun | 1 us | 32 s each |
+| signoff/cdac.toml, DRC, LVS, extraction, weights and the layout fault | | about 20 s |
 
-The whole converter costs more than the 6 s a cycle that was planned. A 0.6 us
-run at typical, profiled by ngspice's own counters, spent 53 of its 73 s
-loading devices: the converter holds 780 PSP transistors, 550 of them in the
-break-before-make logic of the ten bitswitches. The 1024 cap_cmim instances
-(each a resistor and a capacitor) took about a fifth of the time, because the
-same run with plain capacitors took 57 s. Of 3061 timepoints, 696 were
-rejected. Merging the bitswitch logic is the first step before the decks
-grow.
+The transistor benches, faults included, add up to about 89 CPU minutes: 48
+offset runs (58 minutes), the three convert runs (18), convert_typical (7),
+the 16 comparator runs (5) and the two powerdown runs (1). The plan's budget
+is 100. These times were taken with eight runs side by side, so they read
+somewhat higher than the CI run's own total below. The first cut took about
+133 CPU minutes. The cut comes from making the
+sampling non-overlap once in baira_nonoverlap, which removed 230 transistors
+from the bitswitches and the sampler, and from decks that release PD at 40 ns.
+ngspice holds the truncation tolerance at 1 whenever XSPICE devices are in the
+circuit, so the default tolerance is no lever for the converter decks.
 
-The whole `.ci/run` on a clean clone took 1215 s of wall time on 8 cores
-(150 CPU minutes), most of it in the 48 offset samples and the three convert
-runs, which signoff runs side by side.
+The whole `.ci/run` on a clean clone took 683 s of wall time on 8 cores and
+81 CPU minutes (80.4 user and 0.5 system), which is about 41 minutes of wall
+time on 2 cores.
 
 ## Use
 
@@ -100,7 +132,7 @@ The project needs `signoff`, the sign-off command of this machine, besides
 ngspice with d_cosim, Icarus Verilog, Yosys and the IHP SG13G2 kit under
 `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
 
-Convert the eight inputs at typical and print the codes:
+Convert the eight inputs at typical on the extracted array and print the codes:
 
     make convert
 
@@ -108,18 +140,30 @@ Run the tests:
 
     make test
 
-`bash .ci/run` installs the packages it needs, builds the logic, runs the tests
-and then `signoff run` on every configuration in signoff/, and prints
-signoff/pending, the list of rows and parts not met or not built yet.
+`bash .ci/run` installs the packages it needs, builds the logic and the array's
+GDS, runs the tests and the rule script, then `signoff run` on every
+configuration in signoff/, and prints signoff/pending, the list of rows and
+parts not met or not built yet, and its wall and CPU time.
+
+The design decks behind the block pages run outside CI from
+design/baira_design.toml, one deck at one corner or each block's shortest
+testbench at the four crossings:
+
+    make design DECK=latch_delay CORNER=slow_cold
+    make crossings
+
+`make picture` draws the array's PNG for its page from the built GDS.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one cell a file, and the parents |
+| layout/ | the gdstk script of the array, its picture script and the rule script |
 | rtl/ | the SAR logic |
 | benches/ | the ngspice decks, the bench sources and the code reader |
 | sizing/ | the gm/ID, switch and delay sweeps and their generated tables |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| design/ | the configuration of the design decks, with the crossings |
 | tests/ | tests of the project's own measurement code, with tests/cases/ |
 | doc/ | block pages, the design review table and the design-failure notes |
