@@ -3,7 +3,7 @@ PYTHON   ?= python3
 BUILD    := build
 VENV     := $(BUILD)/venv
 
-.PHONY: all rtl venv test convert design crossings tables cdac gds picture clean
+.PHONY: all rtl venv test convert array design crossings tables cdac gds picture clean
 
 all: rtl gds
 
@@ -27,6 +27,10 @@ gds: $(BUILD)/gds/baira_cdac.gds
 
 $(BUILD)/gds/baira_cdac.gds: layout/baira_cdac.py $(VENV)/.installed
 	$(VENV)/bin/python layout/baira_cdac.py --out $@
+
+# drc, lvs and the extracted weights of the array, as in ci
+array: venv gds
+	signoff run signoff/cdac.toml
 
 # picture of the array for its document, committed
 picture: $(BUILD)/gds/baira_cdac.gds

@@ -122,8 +122,6 @@ CGN topn 0 250f
 .meas tran settle_range_lsb param='abs(range_35_v-range_end_v)/((fine_end_v-fine_start_v)/256)'
 .meas tran settle_coarse_lsb param='abs(coarse_35_v-coarse_end_v)/(8*(fine_end_v-fine_start_v)/256)'
 
-
-
 * break-before-make: a switch's drive is how far its gate has left the off level (the
 * larger of nmos and pmos for a tg), and of each pair of switches on one bottom plate
 * the smaller drive counts; its peak over the run stays below the threshold of the

@@ -190,13 +190,16 @@ Metal5 plates. It crosses only the gaps between columns, where no strap runs,
 and never runs along a gap. Seen from the plate's lower edge the tracks are in
 the order BP8, BP6, BP5, BP7 and the smaller group, and in the upper half of
 the array the order is mirrored. Of the 120 orders this one gave the smallest
-weight error, 0.045 unit against 0.18 unit for the worst order. Those trials
-extracted each order with ``signoff extract`` and solved the weights from the
-extracted capacitances at the typical unit value, which agreed with the
-cdac_weights testbench to 0.0001 unit on this order. The extracted coupling of a group to TOPP changes with the tracks
-beside its own, most of all with the long BP8 track. The tracks of BP8, BP6, BP4, BP2 and BP0 end on Metal4
-trunks under the left side of the ring, and those of BP7, BP5, BP3, BP1 and BPD
-under the right side.
+weight error, 0.045 unit against 0.18 unit for the worst order. The sweep of
+orders was a one-off design run whose script is not committed. It extracted
+each order with ``signoff extract`` and solved the weights from the extracted
+capacitances at the typical unit value, which agreed with the cdac_weights
+testbench to 0.0001 unit on this order. Its figures can't be made again by a
+make target, and only the chosen order's figures below can. The extracted
+coupling of a group to TOPP changes with the tracks beside its own, most of
+all with the long BP8 track. The tracks of BP8, BP6, BP4, BP2 and BP0 end on
+Metal4 trunks under the left side of the ring, and those of BP7, BP5, BP3, BP1
+and BPD under the right side.
 
 Every N column has one Metal5 strip under all its units. Below row 0 each strip
 drops through two Via4 onto a Metal4 line, and the lines join on the BN bus
@@ -246,7 +249,7 @@ Extracted figures
 ~~~~~~~~~~~~~~~~~
 
 Extracted layout, testbench cdac_weights of signoff/cdac.toml, from one
-``signoff run -j 2 signoff/cdac.toml``. Capacitances are in fF.
+``signoff run -j 2 signoff/cdac.toml`` (``make array``). Capacitances are in fF.
 
 =============================================  ========  =========  ========  ======
 Figure                                         typical   slow_cold  fast_hot  Budget
@@ -330,9 +333,11 @@ The columns are slow_cold_typical_passives, fast_hot_low_supply,
 slow_fast_passives and fast_slow_passives. The overlap is set by the small
 swing that the bottom plates couple onto an open sampling gate, not by the
 drivers. The same figure for the drivers of the first cut, where each
-bitswitch made its own non-overlap, was 0.054 V at fast_hot_low_supply. A
-figure that counts the gate drive over the lower terminal of each switch
-instead reaches 0.23 V at that corner when SMP rises. That is not an overlap
+bitswitch made its own non-overlap, was 0.054 V at fast_hot_low_supply, from
+the first cut's cells in a copy of the project that is not kept. A first form
+of the measure, which counted the gate drive over the lower terminal of each
+switch, reached 0.23 V at that corner when SMP rises. That form is not
+committed. That is not an overlap
 of the drivers: the top plates return to VCM at the same edge and lift the
 256-unit bottom plate and VREFH to about 1.29 V, above VDDA (1.08 V), while
 both pmos gates are at VDDA.

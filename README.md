@@ -152,7 +152,8 @@ testbench at the four crossings:
     make design DECK=latch_delay CORNER=slow_cold
     make crossings
 
-`make picture` draws the array's PNG for its page from the built GDS.
+`make array` runs the array's own sign-off (DRC, LVS and the extracted
+weights), and `make picture` draws its PNG for its page from the built GDS.
 
 ## Files
 
