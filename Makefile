@@ -3,7 +3,7 @@ PYTHON   ?= python3
 BUILD    := build
 VENV     := $(BUILD)/venv
 
-.PHONY: all rtl venv test convert array design crossings tables cdac gds picture clean
+.PHONY: all rtl venv test convert array design crossings tables cdac gds picture logic-bench flow clean
 
 all: rtl gds
 
@@ -41,6 +41,14 @@ test: venv rtl gds
 	$(VENV)/bin/python -m pytest -q tests
 	$(VENV)/bin/python layout/rules.py $(BUILD)/gds/baira_cdac.gds
 	yosys -q -p "read_slang rtl/baira_sar.sv; synth -top baira_sar; check -assert"
+
+# reset test and the self-checking bench around the model, in icarus
+logic-bench:
+	$(PYTHON) benches/logic.py --out $(BUILD)/logic
+
+# stock openroad flow on the logic, then slow and fast timing
+flow:
+	$(PYTHON) flow/run.py --work $(BUILD)/flow
 
 # eight inputs at typical, codes and power
 convert: venv rtl gds
