@@ -119,8 +119,8 @@ module logic_tb;
     last_pd    = pd;
   end
 
-  task automatic check_power_down(input string when);
-    check(dut.sar.pda === 1'b1, {"PDA not high ", when});
+  task automatic check_power_down(input string when, input logic pda = 1'b1);
+    check(dut.sar.pda === pda, $sformatf("PDA %b, not %b, %s", dut.sar.pda, pda, when));
     check(dut.sar.top === 1'b1, {"TOP not high ", when});
     check(dut.sar.smp === 1'b0, {"SMP not low ", when});
     check(dut.sar.hi === 10'b0, $sformatf("HI %b, not low, %s", dut.sar.hi, when));
@@ -143,11 +143,37 @@ module logic_tb;
     pd = 1'b0;
     release_time = $realtime;
     first_after_release = 1'b1;
+
+    // pda follows pd at once, the rest hold until the synchroniser lets go
+    #1;
+    check_power_down({"at the release, ", when}, 1'b0);
+    @(posedge clk);
+    #10;
+    check_power_down({"a cycle after the release, ", when}, 1'b0);
   endtask
 
+  // words still due three conversions after the last input are lost
   task automatic wait_for_words;
-    while (stimulus.size() > 0 || sampled.size() > 0 || first_after_release)
+    realtime deadline;
+    deadline = $realtime + (stimulus.size() + 5) * CONVERSION * PERIOD;
+    while ((stimulus.size() > 0 || sampled.size() > 0 || first_after_release)
+           && $realtime < deadline)
       @(posedge clk);
+    check($realtime < deadline, "words due and not reported");
+    stimulus.delete();
+    first_after_release = 1'b0;
+  endtask
+
+  task automatic wait_for_valid(output bit seen);
+    seen = 1'b0;
+    repeat (2 * CONVERSION) begin
+      @(posedge clk);
+      #1;
+      if (valid) begin
+        seen = 1'b1;
+        return;
+      end
+    end
   endtask
 
   initial begin
@@ -188,10 +214,15 @@ module logic_tb;
 
     // power-down entered in every cycle, in the high and the low half in turn
     for (int cycle = 0; cycle < CONVERSION; cycle++) begin
-      @(posedge valid);
+      bit seen;
+      wait_for_valid(seen);
+      check(seen, $sformatf("no VALID ahead of the power-down in cycle %0d", cycle));
+      if (!seen) continue;
       repeat (cycle) @(posedge clk);
       #((cycle % 2) ? 0.75 * PERIOD : 0.25 * PERIOD);
-      if (dut.sar.cycle !== 4'(cycle)) $fatal(1, "power-down aimed at cycle %0d reached %0d", cycle, dut.sar.cycle);
+      check(dut.sar.cycle === 4'(cycle),
+            $sformatf("power-down aimed at cycle %0d, 12 cycles after VALID, reached %0d",
+                      cycle, dut.sar.cycle));
       stimulus.push_back((fine_codes[cycle] + 0.5) * FINE_LSB);
       stimulus.push_back((coarse_codes[cycle] + 0.5) * COARSE_LSB);
       power_down($sformatf("entered in cycle %0d", cycle));
