@@ -2,6 +2,7 @@
 """Stock OpenROAD flow on baira_sar, then slow and fast timing of the routed design."""
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -17,9 +18,13 @@ CORNERS = {
 }
 
 
-def fail(message):
-    print(f"flow: {message}", file=sys.stderr)
-    sys.exit(1)
+TIMING_FIGURES = ("setup_slack_ns", "hold_slack_ns", "derate_pct", "slew_violations",
+                  "capacitance_violations", "fanout_violations", "antenna_violations")
+ELECTRICAL = ("slew_violations", "capacitance_violations", "fanout_violations")
+
+
+class FlowError(Exception):
+    pass
 
 
 def run_flow(flow_home, work, cores, log):
@@ -34,7 +39,7 @@ def run_flow(flow_home, work, cores, log):
     with open(log, "w") as out:
         result = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        fail(f"the flow stopped with exit {result.returncode}, see {log}")
+        raise FlowError(f"the flow stopped with exit {result.returncode}, see {log}")
 
 
 def time_corner(flow_home, results, corner, log):
@@ -49,21 +54,42 @@ def time_corner(flow_home, results, corner, log):
             stdout=out, stderr=subprocess.STDOUT, env=env)
     text = Path(log).read_text()
     if result.returncode != 0 or re.search(r"^\[ERROR", text, re.M):
-        fail(f"timing at {corner} failed, see {log}")
+        raise FlowError(f"timing at {corner} failed, see {log}")
+    return parse_timing(text, corner)
+
+
+def parse_timing(text, corner):
     figures = {}
     for name, value in re.findall(r"^figure (\w+) (\S+)$", text, re.M):
         try:
-            figures[name] = float(value)
+            number = float(value)
         except ValueError:
-            fail(f"timing at {corner} printed {name} as {value!r}")
+            number = math.nan
+        if not math.isfinite(number) or name in figures:
+            raise FlowError(f"timing at {corner} printed {name} as {value!r}")
+        figures[name] = number
+    missing = [name for name in TIMING_FIGURES if name not in figures]
+    if missing:
+        raise FlowError(f"timing at {corner} printed no {', '.join(missing)}")
     return figures
 
 
-def route_drc_count(reports):
-    report = reports / "5_route_drc.rpt"
+def count_route_drc(report):
     if not report.exists():
-        fail(f"{report} is missing")
+        raise FlowError(f"{report} is missing")
     return len(re.findall(r"^\s*violation type", report.read_text(), re.M))
+
+
+def summarize(timing, drc):
+    """Worst slack and derate over the corners, and every violation summed."""
+    electrical = sum(figures[name] for figures in timing.values() for name in ELECTRICAL)
+    antenna = max(figures["antenna_violations"] for figures in timing.values())
+    return {
+        "setup_slack_ns": min(figures["setup_slack_ns"] for figures in timing.values()),
+        "hold_slack_ns": min(figures["hold_slack_ns"] for figures in timing.values()),
+        "violations": int(drc + antenna + electrical),
+        "derate_pct": min(figures["derate_pct"] for figures in timing.values()),
+    }
 
 
 def main():
@@ -73,47 +99,42 @@ def main():
     parser.add_argument("--cores", type=int, default=1, help="threads of openroad")
     args = parser.parse_args()
 
-    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-    if not (flow_home / "Makefile").exists():
-        fail(f"no flow at {flow_home}")
-    work = Path(args.work).resolve()
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
+    try:
+        flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+        if not (flow_home / "Makefile").exists():
+            raise FlowError(f"no flow at {flow_home}")
+        work = Path(args.work).resolve()
+        if work.exists():
+            shutil.rmtree(work)
+        work.mkdir(parents=True)
 
-    # a fresh run every time, so make never reuses an old stage
-    run_flow(flow_home, work, args.cores, work / "flow.log")
-    results = work / "results" / "ihp-sg13g2" / "baira_sar" / "base"
-    reports = work / "reports" / "ihp-sg13g2" / "baira_sar" / "base"
-    for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
-        if not (results / name).exists():
-            fail(f"the flow left no {name}")
+        # a fresh run every time, so make never reuses an old stage
+        run_flow(flow_home, work, args.cores, work / "flow.log")
+        results = work / "results" / "ihp-sg13g2" / "baira_sar" / "base"
+        reports = work / "reports" / "ihp-sg13g2" / "baira_sar" / "base"
+        for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
+            if not (results / name).exists():
+                raise FlowError(f"the flow left no {name}")
 
-    timing = {corner: time_corner(flow_home, results, corner, work / f"timing_{corner}.log")
-              for corner in CORNERS}
-    wanted = ("setup_slack_ns", "hold_slack_ns", "derate_pct", "slew_violations",
-              "capacitance_violations", "fanout_violations", "antenna_violations")
+        timing = {corner: time_corner(flow_home, results, corner, work / f"timing_{corner}.log")
+                  for corner in CORNERS}
+        drc = count_route_drc(reports / "5_route_drc.rpt")
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)
+
     for corner, figures in timing.items():
-        missing = [name for name in wanted if name not in figures]
-        if missing:
-            fail(f"timing at {corner} printed no {', '.join(missing)}")
-
-    for corner, figures in timing.items():
-        print(f"{corner}_setup_slack_ns = {figures['setup_slack_ns']:.3f}")
-        print(f"{corner}_hold_slack_ns = {figures['hold_slack_ns']:.3f}")
-        print(f"{corner}_derate_pct = {figures['derate_pct']:.1f}")
-    electrical = sum(figures[name] for figures in timing.values()
-                     for name in ("slew_violations", "capacitance_violations", "fanout_violations"))
-    antenna = timing["slow"]["antenna_violations"]
-    drc = route_drc_count(reports)
-    print(f"route_drc = {drc}")
-    print(f"antenna = {int(antenna)}")
-    print(f"electrical = {int(electrical)}")
-    print(f"setup_slack_ns = {min(f['setup_slack_ns'] for f in timing.values()):.3f}")
-    print(f"hold_slack_ns = {min(f['hold_slack_ns'] for f in timing.values()):.3f}")
-    print(f"violations = {int(drc + antenna + electrical)}")
-    print(f"derate_pct = {min(f['derate_pct'] for f in timing.values()):.1f}")
-
+        print(f"{corner}: setup slack {figures['setup_slack_ns']:.3f} ns, hold slack "
+              f"{figures['hold_slack_ns']:.3f} ns, derate {figures['derate_pct']:.1f} %, "
+              f"slew, capacitance and fanout violations "
+              f"{int(sum(figures[name] for name in ELECTRICAL))}, "
+              f"antenna violations {int(figures['antenna_violations'])}")
+    print(f"routing DRC violations: {drc}")
+    summary = summarize(timing, drc)
+    print(f"setup_slack_ns = {summary['setup_slack_ns']:.3f}")
+    print(f"hold_slack_ns = {summary['hold_slack_ns']:.3f}")
+    print(f"violations = {summary['violations']}")
+    print(f"derate_pct = {summary['derate_pct']:.1f}")
 
 if __name__ == "__main__":
     main()
