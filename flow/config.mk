@@ -7,8 +7,8 @@ export SDC_FILE           = $(BAIRA_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # floorplan
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.6
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.7
 
 # repair both corners
 export CORNERS           = slow fast

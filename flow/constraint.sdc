@@ -5,6 +5,9 @@ set clk_period 83.333
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 
+# top_fall is clocked on the fall and gets half a cycle from the sequencer,
+# which the timer checks as it stands, with no exception
+
 # boundary cells of baira_digital
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
@@ -26,11 +29,16 @@ set_output_delay -clock clk -clock_fall -add_delay -max [expr {$clk_period / 2 -
 set_output_delay -clock clk -min 0 [get_ports top]
 set_output_delay -clock clk -clock_fall -add_delay -min 0 [get_ports top]
 
+# the controls feed the switch drivers, which store nothing, so they carry no
+# hold requirement. The word, RANGE and VALID keep their hold check.
+set_false_path -hold -to [get_ports {smp top hi[*] coarse len}]
+
 # pd is asynchronous to clk. It clears every register at once, and its release
 # reaches the sequencer only through the two-flop synchroniser, while every
 # other register holds its cleared value until the synchroniser's second stage
 # is set, so pd keeps only an upper bound and no hold check
 set_input_delay -clock clk 0 [get_ports pd]
+set_output_delay -clock clk 0 [get_ports pda]
 set_max_delay 10 -from [get_ports pd] -to [concat [all_registers] [get_ports pda]]
 set_false_path -hold -from [get_ports pd]
 

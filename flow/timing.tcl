@@ -7,9 +7,10 @@ read_spef $::env(TIMING_RESULTS)/6_final.spef
 
 proc arrival {min_max} {
   global path_report
-  sta::with_output_to_variable path_report "report_checks -path_delay $min_max -to \[get_ports smp\] -digits 6"
+  set port [get_ports {data[0]}]
+  sta::with_output_to_variable path_report [list report_checks -path_delay $min_max -to $port -digits 6]
   if {![regexp {(\S+)\s+data arrival time} $path_report -> time]} {
-    error "no arrival at smp"
+    error "no arrival at data[0]"
   }
   return $time
 }
@@ -21,7 +22,7 @@ set derate [expr {$::env(TIMING_DERATE_PCT) / 100.0}]
 set_timing_derate -early [expr {1.0 - $derate}]
 set_timing_derate -late [expr {1.0 + $derate}]
 
-# the derate as seen on the path to smp
+# the derate as seen on the path to data[0]
 set late_pct [expr {100.0 * ([arrival max] / $late_before - 1.0)}]
 set early_pct [expr {100.0 * (1.0 - [arrival min] / $early_before)}]
 
