@@ -61,8 +61,8 @@ module logic_tb;
     return {9'(code), 3'b100};
   endfunction
 
-  // next input once the running conversion has left its inputs; the model
-  // samples on the fall of TOP, which comes before LEN rises
+  // next input 20 ns after LEN rises. The model samples VINP on the fall of
+  // TOP, which comes half a cycle earlier.
   always @(posedge dut.sar.len) begin
     #20;
     if (stimulus.size() > 0) vinp = VINN + stimulus.pop_front();
@@ -144,7 +144,7 @@ module logic_tb;
     release_time = $realtime;
     first_after_release = 1'b1;
 
-    // pda follows pd at once, the rest hold until the synchroniser lets go
+    // pda follows pd at once, and the rest hold until the synchroniser lets go
     #1;
     check_power_down({"at the release, ", when}, 1'b0);
     @(posedge clk);
@@ -152,7 +152,7 @@ module logic_tb;
     check_power_down({"a cycle after the release, ", when}, 1'b0);
   endtask
 
-  // words still due three conversions after the last input are lost
+  // a word still due five conversions after the last input counts as lost
   task automatic wait_for_words;
     realtime deadline;
     deadline = $realtime + (stimulus.size() + 5) * CONVERSION * PERIOD;

@@ -23,6 +23,6 @@ export CTS_BUF_DISTANCE  = 100
 export MAKE_TRACKS   = $(BAIRA_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(BAIRA_ROOT)/flow/fastroute.tcl
 
-# fillers without decap, placed before detailed routing
+# fillers without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL   = 1
