@@ -342,8 +342,8 @@ when TOP fell. The ideal word of a signal s is floor(s / 195.3125 uV) below
        cleared alone, and a few in between
      - {000, B}, RANGE low
    * - coarse words
-     - code centres of 23 coarse codes from 64 to 511, every bit set alone
-       and cleared alone
+     - code centres of 23 coarse codes from 64 to 511: the three upper bits
+       set alone, each lower bit set beside 64, and every bit cleared alone
      - {B, 100}, RANGE high
    * - range flag
      - 100 mV less and more 0.3 fine LSB, twice in turn, so the flag is
