@@ -18,19 +18,21 @@ module baira_analog_model #(
   localparam real BOLTZMANN = 1.380649e-23;
   localparam int  GROUPS = 10;
 
+  // weight[0] is hi[9] (BP8), weight[9] is hi[0] (BPD)
   real weight [GROUPS];
+  real weight_sum;
   real top_capacitance_p, top_capacitance_n;
   real offset, comparator_noise, temperature;
   real vrh, vrf, vrl;
   bit  noise_on;
   integer seed;
 
-  real sampled_term;
+  real ktc_sigma, sampled_term;
   real top_difference, comparator_draw;
   real spare_gauss;
   bit  spare_ready;
 
-  // parameter file, in the order of hi: BP8 ... BP0, BPD first
+  // parameter file
   function automatic int parameter_index(input string name);
     if (name == "weight_bp8") return 0;
     if (name == "weight_bp7") return 1;
@@ -91,11 +93,10 @@ module baira_analog_model #(
       $fatal(1, "baira_analog_model: capacitance or noise out of range in %s", path);
   endtask
 
-  // sum over groups of w_k v(BPk) for every setting of coarse and hi, so that
-  // a decision is one look-up (a loop over the groups costs icarus three times
-  // the rest of the converter)
+  // sum over groups of w_k v(BPk) for every setting of {coarse, hi}, so that a
+  // decision is one look-up; a loop over the groups at every decision made icarus
+  // three times slower
   real level [2048];
-  real weight_sum;
 
   task build_levels();
     real vrefh;
@@ -135,6 +136,8 @@ module baira_analog_model #(
     if (!$value$plusargs("params=%s", path)) $fatal(1, "baira_analog_model: +params=FILE is needed");
     read_params(path);
     build_levels();
+    ktc_sigma = $sqrt(BOLTZMANN * (temperature + 273.15)
+                      * (1.0 / top_capacitance_p + 1.0 / top_capacitance_n));
     noise_on = 1;
     if ($value$plusargs("noise=%d", noise_arg)) noise_on = noise_arg != 0;
     seed = 1;
@@ -147,9 +150,7 @@ module baira_analog_model #(
   // sampling: the top plates leave vcm with one kt/c draw of both plates
   always @(negedge top) begin
     real ktc_draw;
-    ktc_draw = noise_on ? gauss() * $sqrt(BOLTZMANN * (temperature + 273.15)
-                                          * (1.0 / top_capacitance_p + 1.0 / top_capacitance_n))
-                        : 0.0;
+    ktc_draw = noise_on ? gauss() * ktc_sigma : 0.0;
 
     // bn steps from vinn to vrl, both 0.2 V at the bench; the n array is taken
     // to match the p array
