@@ -1,0 +1,100 @@
+import math
+import statistics
+import sys
+
+import pytest
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "model"))
+import run_model  # noqa: E402
+
+NOMINAL = ROOT / "tests" / "cases" / "model_params_nominal.txt"
+INPUTS_MV = [50.098, 19.629, 96.000, 104.000, 200.8, 400.8, 586.7, 761.7]
+FINE_LSB_UV = 800e3 / 4096
+COARSE_LSB_UV = 800e3 / 512
+
+
+def ideal_word(input_uv):
+    if input_uv < 100e3:
+        return min(max(math.floor(input_uv / FINE_LSB_UV), 0), 511), 0
+    return 8 * min(math.floor(input_uv / COARSE_LSB_UV), 511) + 4, 1
+
+
+def params_with(tmp_path, **changes):
+    lines = []
+    for line in NOMINAL.read_text().splitlines():
+        name = line.split()[0] if line.split() else ""
+        lines.append(f"{name} {changes.pop(name)!r}" if name in changes else line)
+    assert not changes
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def convert(tmp_path, params, inputs_mv, *extra):
+    record = tmp_path / "record.txt"
+    status = run_model.main(["--params", str(params), "--inputs", ",".join(map(str, inputs_mv)),
+                             "--out", str(record), "--workdir", str(tmp_path / "work"), *extra])
+    assert status == 0
+    return run_model.read_record(record)
+
+
+def test_codes_at_code_centres(tmp_path):
+    conversions = convert(tmp_path, NOMINAL, INPUTS_MV, "--noise", "off")
+    assert [c["input_uv"] for c in conversions] == [pytest.approx(1e3 * v) for v in INPUTS_MV]
+    assert [(c["code"], c["coarse"]) for c in conversions] == [ideal_word(1e3 * v) for v in INPUTS_MV]
+
+
+@pytest.mark.parametrize("offset_v, step", [(1.375e-3, 8), (-1.375e-3, -8)])
+def test_offset_moves_every_word(tmp_path, offset_v, step):
+    # 1.375 mV at the comparator over the attenuation 0.88 is 1.5625 mV at the
+    # input, eight fine LSB and one coarse LSB
+    conversions = convert(tmp_path, params_with(tmp_path, offset_v=offset_v), INPUTS_MV, "--noise", "off")
+    expected = [ideal_word(1e3 * v) for v in INPUTS_MV]
+    assert [c["code"] - code for c, (code, _) in zip(conversions, expected)] == [step] * 8
+    assert [c["coarse"] for c in conversions] == [coarse for _, coarse in expected]
+
+
+@pytest.mark.parametrize("changes, low, high", [
+    ({"noise_v": 200e-6, "top_capacitance_p_f": 1.0, "top_capacitance_n_f": 1.0}, 0.8, 1.2),
+    ({"noise_v": 0.0, "top_capacitance_p_f": 2.071e-13, "top_capacitance_n_f": 2.071e-13}, 1.0, 1.45)])
+def test_noise_spreads_codes(tmp_path, changes, low, high):
+    # 200 uV rms at the comparator from either source, 1.16 fine LSB at the input;
+    # the kT/C draw gives a spread of about 1.2 LSB, the comparator about 1.0 LSB,
+    # because its draws matter only at the few decisions with a small residue
+    params = params_with(tmp_path, **changes)
+    conversions = convert(tmp_path, params, [50.098] * 600, "--seed", "7")
+    assert low < statistics.pstdev(c["code"] for c in conversions) < high
+    again = convert(tmp_path, params, [50.098] * 600, "--seed", "7")
+    assert again == conversions
+
+
+def test_short_sine_follows_its_input(tmp_path):
+    record = tmp_path / "sine.txt"
+    status = run_model.main(["--params", str(NOMINAL), "--sine", "-12", "112", "--conversions", "2000",
+                             "--noise", "off", "--out", str(record), "--workdir", str(tmp_path / "work")])
+    assert status == 0
+    header, conversions = run_model.load_record(record)
+    assert (header["kind"], header["conversions"], math.gcd(header["cycles"], 2000)) == ("sine", 2000, 1)
+    # inputs within 1 uV of a transition may fall either way after rounding
+    checked = 0
+    for conversion in conversions:
+        remainder = conversion["input_uv"] % FINE_LSB_UV
+        if min(remainder, FINE_LSB_UV - remainder) > 1:
+            assert (conversion["code"], conversion["coarse"]) == ideal_word(conversion["input_uv"])
+            checked += 1
+    assert checked > 1900
+
+
+@pytest.mark.parametrize("text", ["drop", "noise_v 1O0e-6"])
+def test_bad_params_fail(tmp_path, capsys, text):
+    lines = NOMINAL.read_text().splitlines()
+    lines = [line for line in lines if not line.startswith("weight_bpd")] if text == "drop" \
+        else [text if line.startswith("noise_v") else line for line in lines]
+    params = tmp_path / "bad.txt"
+    params.write_text("\n".join(lines) + "\n")
+    status = run_model.main(["--params", str(params), "--inputs", "50.098", "--out",
+                             str(tmp_path / "record.txt"), "--workdir", str(tmp_path / "work")])
+    assert status == 1
+    assert "run_model:" in capsys.readouterr().err
+    assert not (tmp_path / "record.txt").exists()
