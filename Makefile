@@ -3,7 +3,7 @@ PYTHON   ?= python3
 BUILD    := build
 VENV     := $(BUILD)/venv
 
-.PHONY: all rtl venv test convert array design crossings tables cdac gds picture clean
+.PHONY: all rtl venv test convert array design crossings tables cdac gds picture model model-check clean
 
 all: rtl gds
 
@@ -13,6 +13,26 @@ rtl: $(BUILD)/rtl/baira_sar.vvp
 $(BUILD)/rtl/baira_sar.vvp: rtl/baira_sar.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $<
+
+# real-number model under icarus, as run_model.py builds it
+MODEL_SOURCES := rtl/baira_sar.sv model/baira_analog_model.sv model/baira_model.sv model/baira_model_tb.sv
+MODEL_PARAMS  ?= tests/cases/model_params_nominal.txt
+MODEL_CHECK   := $(BUILD)/model/check
+
+model: $(BUILD)/model/baira_model.vvp
+
+$(BUILD)/model/baira_model.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -s baira_model_tb -o $@ $^
+
+# both sines on MODEL_PARAMS and their code density, outside sign-off
+model-check:
+	$(PYTHON) model/run_model.py --params $(MODEL_PARAMS) --sine -12 112 --conversions 100000 \
+		--out $(MODEL_CHECK)/fine.txt --workdir $(MODEL_CHECK)
+	$(PYTHON) model/run_model.py --params $(MODEL_PARAMS) --sine -10 810 --conversions 100000 \
+		--out $(MODEL_CHECK)/whole.txt --workdir $(MODEL_CHECK)
+	$(PYTHON) model/code_density.py --params $(MODEL_PARAMS) $(MODEL_CHECK)/fine.txt \
+		$(MODEL_CHECK)/whole.txt --table $(MODEL_CHECK)/density.csv
 
 # python packages
 venv: $(VENV)/.installed
