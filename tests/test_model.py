@@ -69,6 +69,46 @@ def test_noise_spreads_codes(tmp_path, changes, low, high):
     assert again == conversions
 
 
+def reference_word(input_uv, weights, vrh, vrf, vrl):
+    """The plan's equation and the search of doc/logic.rst, with the margin of the
+    closest decision."""
+    signal = 1e-6 * input_uv
+    total = sum(weights)
+    margins = []
+
+    def decide(hi, coarse):
+        vrefh = vrh if coarse else vrf
+        top_difference = sum(w * ((vrefh if bit else vrl) - vrl) for w, bit in zip(weights, hi)) \
+            - total * signal
+        margins.append(abs(top_difference))
+        return top_difference < 0
+
+    coarse = decide([1] * 10, False)
+    kept = [0] * 10
+    for bit in range(9):
+        trial = list(kept)
+        trial[bit] = 1
+        if decide(trial, coarse):
+            kept = trial
+    result = int("".join(map(str, kept[:9])), 2)
+    return (8 * result + 4 if coarse else result), int(coarse), min(margins)
+
+
+def test_unequal_weights_follow_the_equation(tmp_path):
+    # every group off binary by its own amount and the dummy twice the unit, so a
+    # swapped or misplaced group moves some code; vinn away from vrl checks the BN step
+    weights = [0.4444, 0.2178, 0.1122, 0.0539, 0.0281, 0.01351, 0.00701, 0.00339, 0.00175, 0.0035]
+    names = ["weight_bp8", "weight_bp7", "weight_bp6", "weight_bp5", "weight_bp4",
+             "weight_bp3", "weight_bp2", "weight_bp1", "weight_bp0", "weight_bpd"]
+    params = params_with(tmp_path, vrh_v=0.98, vinn_v=0.25, **dict(zip(names, weights)))
+    inputs_mv = [round(3.0 + 19.7 * step, 3) for step in range(41)]
+    expected = [reference_word(1e3 * v, weights, 0.98, 0.3, 0.2) for v in inputs_mv]
+    assert min(margin for *_, margin in expected) > 1e-6
+    conversions = convert(tmp_path, params, inputs_mv, "--noise", "off")
+    assert [(c["code"], c["coarse"]) for c in conversions] == [word[:2] for word in expected]
+    assert len({word[:2] for word in expected}) == 41
+
+
 def test_short_sine_follows_its_input(tmp_path):
     record = tmp_path / "sine.txt"
     status = run_model.main(["--params", str(NOMINAL), "--sine", "-12", "112", "--conversions", "2000",
