@@ -28,9 +28,9 @@ $(BUILD)/model/baira_model.vvp: $(MODEL_SOURCES)
 # both sines on MODEL_PARAMS and their code density, outside sign-off
 model-check:
 	$(PYTHON) model/run_model.py --params $(MODEL_PARAMS) --sine -12 112 --conversions 100000 \
-		--out $(MODEL_CHECK)/fine.txt --workdir $(MODEL_CHECK)
+		--seed 1 --out $(MODEL_CHECK)/fine.txt --workdir $(MODEL_CHECK)
 	$(PYTHON) model/run_model.py --params $(MODEL_PARAMS) --sine -10 810 --conversions 100000 \
-		--out $(MODEL_CHECK)/whole.txt --workdir $(MODEL_CHECK)
+		--seed 2 --out $(MODEL_CHECK)/whole.txt --workdir $(MODEL_CHECK)
 	$(PYTHON) model/code_density.py --params $(MODEL_PARAMS) $(MODEL_CHECK)/fine.txt \
 		$(MODEL_CHECK)/whole.txt --table $(MODEL_CHECK)/density.csv
 

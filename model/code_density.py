@@ -86,8 +86,9 @@ def check_hits(header, lsb_uv, path):
 def levels(conversions, centre, amplitude, total):
     """Transition level below each (range, B), from the cumulative histogram.
 
-    Words are ordered fine before coarse and then by B, which follows the input as
-    long as the two ranges meet at FS/8.
+    Words are ordered fine before coarse and then by B, which follows the input
+    because the two ranges meet at FS/8. A coarse B below 64 comes from noise on
+    an input at FS/8, so it is placed there and not at its 12-bit value.
     """
     counts = {}
     for conversion in conversions:
