@@ -66,7 +66,7 @@ module baira_analog_model #(
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "baira_analog_model: can't open parameter file %s", path);
     seen = '0;
-    while ($fgets(line, fd)) begin
+    while ($fgets(line, fd) != 0) begin
       count = $sscanf(line, "%s %f", name, value);
       if (count <= 0 || name.substr(0, 0) == "#") continue;
       if (count != 2) $fatal(1, "baira_analog_model: unreadable line in %s: %s", path, line);
