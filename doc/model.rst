@@ -40,18 +40,18 @@ The model reads a plain text file named by ``+params=FILE``, one ``name value``
 a line in SI units, with ``#`` starting a comment line. Every name below must be
 present, and an unknown or unreadable line stops the run.
 
-=======================================  ===================================================
-Name                                     Meaning
-=======================================  ===================================================
-weight_bp8 ... weight_bp0, weight_bpd    w_k, V/V, from the extracted array with its switches
-                                         and the comparator's gate
-top_capacitance_p_f, top_capacitance_n_f C_P and C_N, F
-offset_v                                 v_os at the comparator input, V (the negative of the
-                                         comparator bench's offset_mv, in volts)
-noise_v                                  n_comp, rms at the comparator input, V
-temperature_c                            temperature for kT/C, C
-vrh_v, vrf_v, vrl_v, vinn_v, vcm_v       the bench's references, V
-=======================================  ===================================================
+=========================================  ===================================================
+Name                                       Meaning
+=========================================  ===================================================
+weight_bp8 ... weight_bp0, weight_bpd      w_k, V/V, from the extracted array with its switches
+                                           and the comparator's gate
+top_capacitance_p_f, top_capacitance_n_f   C_P and C_N, F
+offset_v                                   v_os at the comparator input, V (the negative of the
+                                           comparator bench's offset_mv, in volts)
+noise_v                                    n_comp, rms at the comparator input, V
+temperature_c                              temperature for kT/C, C
+vrh_v, vrf_v, vrl_v, vinn_v, vcm_v         the bench's references, V
+=========================================  ===================================================
 
 tests/cases/model_params_nominal.txt is an ideal set: w_k = 0.88 x 2^k / 512 for
 BP0 to BP8, the dummy 0.88/512, 0.75 pF on each top plate, no offset, 100 uV of
