@@ -3,7 +3,8 @@ PYTHON   ?= python3
 BUILD    := build
 VENV     := $(BUILD)/venv
 
-.PHONY: all rtl venv test convert array design crossings tables cdac gds picture model model-check clean
+.PHONY: all rtl venv test convert array design crossings tables cdac gds picture model model-check \
+        model-bench agreement model-fault clean
 
 all: rtl gds
 
@@ -33,6 +34,29 @@ model-check:
 		--seed 2 --out $(MODEL_CHECK)/whole.txt --workdir $(MODEL_CHECK)
 	$(PYTHON) model/code_density.py --params $(MODEL_PARAMS) $(MODEL_CHECK)/fine.txt \
 		$(MODEL_CHECK)/whole.txt --table $(MODEL_CHECK)/density.csv
+
+# model bench and agreement at one corner of signoff/baira.toml, e.g.
+# make model-bench CORNER=fast_hot SAMPLES=8
+CORNER  ?= typical
+SAMPLES ?= 0
+
+model-bench: rtl gds
+	signoff sim signoff/baira.toml model --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) \
+		--out $(BUILD)/model-bench/$(CORNER)
+
+agreement: rtl gds
+	signoff sim signoff/baira.toml agreement --corner $(CORNER) --out $(BUILD)/agreement/$(CORNER)
+
+# model bench at the three corners in a patched copy of the committed tree
+FAULT_TREE := $(BUILD)/fault/preamp_band_limit_left_out
+
+model-fault: gds
+	rm -rf $(FAULT_TREE) && mkdir -p $(FAULT_TREE)/build/gds
+	git archive HEAD | tar -x -C $(FAULT_TREE)
+	cp $(BUILD)/gds/baira_cdac.gds $(FAULT_TREE)/build/gds/
+	cd $(FAULT_TREE) && patch -p1 < tests/faults/preamp_band_limit_left_out.patch
+	cd $(FAULT_TREE) && signoff sim signoff/baira.toml model --corner typical,slow_cold,fast_hot \
+		--samples 0 -j $(JOBS) --out build/model-bench
 
 # python packages
 venv: $(VENV)/.installed
