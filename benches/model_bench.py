@@ -61,12 +61,13 @@ def main(argv=None):
         fine_seed, whole_seed = model_seeds(os.environ.get("SIGNOFF_SEED"))
 
         start = cpu_seconds()
-        found = model_parameters.measure(directory, model_parameters.corner_temperature())
+        decks = {}
+        found = model_parameters.measure(directory, model_parameters.corner_temperature(), decks)
         params = directory / "model_params.txt"
         model_parameters.write_parameters(
             found, params, f"corner {os.environ.get('SIGNOFF_CORNER', 'none')}, "
                            f"seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
-        decks = cpu_seconds() - start
+        model_start = cpu_seconds()
 
         workdir = directory / "model"
         fine = run_model.run_sine(params, *FINE_SINE_MV, args.conversions, directory / "fine_sine.txt",
@@ -74,6 +75,7 @@ def main(argv=None):
         whole = run_model.run_sine(params, *WHOLE_SINE_MV, args.conversions, directory / "whole_sine.txt",
                                    noise=True, seed=whole_seed, workdir=workdir)
         figures, notes = code_density(params, fine, whole, directory / "code_density.csv")
+        model = cpu_seconds() - model_start
         total = cpu_seconds() - start
     except (KeyError, ValueError, OSError, RuntimeError, model_parameters.ParameterError,
             run_model.ModelError, run_model.RecordError) as error:
@@ -84,7 +86,9 @@ def main(argv=None):
         print(line)
     print(f"comparator offset {1e3 * found['offset_v']:+.4f} mV and noise {1e6 * found['noise_v']:.2f} uV "
           f"at its input, top plates {1e12 * found['top_capacitance_p_f']:.4f} pF each")
-    print(f"model seeds {fine_seed} and {whole_seed}, cpu {decks:.1f} s for the decks and {total:.1f} s in all")
+    print(f"model seeds {fine_seed} and {whole_seed}")
+    print("cpu " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in decks.items())
+          + f", model and code density {model:.1f} s, {total:.1f} s in all")
     for line in figures:
         print(line)
     return 0

@@ -220,9 +220,22 @@ def write_parameters(found, path, source):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def measure(directory, temperature_c):
-    """Run the three decks in DIRECTORY, one at a time, and return the parameters."""
-    logs = {name: run_deck(body, name, directory) for name, body in DECKS.items()}
+def child_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def measure(directory, temperature_c, cpu=None):
+    """Run the three decks in DIRECTORY, one at a time, and return the parameters.
+
+    CPU, a dict, takes each deck's CPU seconds.
+    """
+    logs = {}
+    for name, body in DECKS.items():
+        start = child_seconds()
+        logs[name] = run_deck(body, name, directory)
+        if cpu is not None:
+            cpu[name] = child_seconds() - start
     return parameters(Path(directory) / "weights.txt", logs, temperature_c)
 
 
