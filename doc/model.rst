@@ -173,3 +173,204 @@ In the fine sine 55 conversions chose the coarse range and then returned
 coarse 63. The run took 22.1 s of CPU on this machine: 10.3 s for the fine sine
 and 10.9 s for the whole sine, each with its compilation (under 0.1 s), and
 0.9 s for the script.
+
+Parameter decks
+---------------
+
+The model's parameters come from three testbenches, run at the corner and
+mismatch sample of the bench that needs them. benches/model_parameters.py
+wraps each deck with the corner's header (models, seed, temperature, supplies)
+and the cells that signoff extracts or reads for the bench, writes a start-up
+file of the PDK's own with one thread, and runs them one after the other in the
+bench's folder. It writes the parameter file model_params.txt there and stops
+with an error when a run, a measure or a figure fails, or when a figure is not
+a number or lies outside its physical range.
+
+=========================  ====================================  ====================================
+Testbench                  Circuit                               Parameters
+=========================  ====================================  ====================================
+benches/model_weights.sp   baira_analog, extracted array,        weight_bp8 to weight_bpd,
+                           switches, reference selector,         top_capacitance_p_f,
+                           sampler and comparator, controls      top_capacitance_n_f
+                           from bench sources
+benches/comparator.sp      the comparator and bias alone         offset_v = -offset_mv / 1000
+benches/preamp_noise.sp    the comparator and bias alone         noise_v = noise_uv / 10^6
+=========================  ====================================  ====================================
+
+The weights testbench drives every control of baira_analog from VDDD through
+50 Ohm with 1 ns edges, with the port table's source impedances on the
+references and inputs and the bias fed from the bench's IBIAS source. The
+latch is held in reset (LEN low), and the preamplifier is biased, so its gate
+loads the top plates as in a conversion. Both arrays sample 0.2 V with TOP and
+SMP high. TOP falls at 5 ns and SMP at 15 ns, COARSE stays high, so VREFH is
+VRH and every bottom plate steps by 0.8 V.
+
+A weight is never read from a one-sided step of its group. Such a step moves
+TOPP as far as 1.05 V, where the comparator's gate and the switch junctions
+are not the loads that the converter sees near its decision, and the 128 units
+below BP7 read about 2% low that way. Each group k is instead swapped against
+every smaller group and the dummy. The HI word steps through 0, 1, 2, 3, 4, 7,
+8, 15, 16, ... 255, 256, 511, 512 with 40 ns between edges, and the edge from
+2^(k+1) - 1 to 2^(k+1) raises group k while the smaller groups and the dummy
+fall. The step of V(TOPP) - V(TOPN) over the step of V(BPk), both read 0.5 ns
+before the next edge, is w_k less the sum of the smaller weights. The dummy's
+own weight is the mean of its two lone steps (edges 0 and 2, 1.4 mV on the top
+plates), and every other weight follows from BP0 upwards. The two failure
+notes on the weight steps give the trials behind the swap and the 40 ns.
+
+The sampled top-plate capacitance is taken before the transient, by an AC run
+at 100 kHz with TOP and SMP high, as the charge per volt of VCM. Both top
+plates move together on VCM, so the TOPP to TOPN coupling holds no charge and
+the figure is the sum of both plates' capacitance to every other node. Each
+side is given half. kT/C_P + kT/C_N changes only in the second order of an
+unequal split, and the two sides hold the same units, sampler switches and
+comparator input. Leaving out the coupling (119 fF on the extracted array)
+overstates the differential kT/C variance by about 4%.
+
+The comparator and noise testbenches run as they are. The comparator's INP is
+TOPN, so its trip point in INP - INN is the negative of the model's v_os.
+
+Model bench
+-----------
+
+The model bench (``[[bench]] model`` of signoff/baira.toml, the command
+benches/model_bench.py) runs the three parameter decks, then the model with
+noise on over the fine sine (-12 to 112 mV) and the whole sine (-10 to
+810 mV), 100,000 conversions each, and the code-density script. It prints the
+script's figures. The two sines are seeded with 2s + 1 and 2s + 2 from the
+sample's seed s (SIGNOFF_SEED, 1 on a plain run). The bench's folder keeps
+model_params.txt, both records (fine_sine.txt, whole_sine.txt), the per-code
+table code_density.csv and each deck's netlist and log.
+
+``make model-bench CORNER=fast_hot SAMPLES=8`` runs it outside sign-off into
+build/model-bench.
+
+Agreement
+---------
+
+The agreement bench (``[[bench]] agreement``, benches/agreement.py) runs the
+three parameter decks and then the convert_typical testbench at the same
+corner, the whole converter with the extracted array and the logic under
+d_cosim. It converts the inputs that the testbench recorded on the model with
+its noise and kT/C off and prints code_difference_lsb, the largest difference
+over the eight inputs in LSB of the selected range (1 code in the fine range,
+8 codes in the coarse range). A conversion whose range flag differs between the
+two is reported and fails the run, so no difference is printed. The per-input
+table is agreement.csv in the bench's folder. ``make agreement CORNER=...``
+runs it outside sign-off into build/agreement.
+
+Planted fault
+-------------
+
+tests/faults/preamp_band_limit_left_out.patch deletes the band-limiting
+capacitors XBANDP and XBANDN from baira_preamp. The preamplifier's noise
+bandwidth is then set by its loads and the latch's input alone, and the
+comparator's .noise estimate rises. Two [[fault]] entries aim it at
+dynamic_range and at dynamic_range_stretch. ``make model-fault`` runs the
+model bench at the three corners in a patched copy of the committed tree under
+build/fault.
+
+Results at the corners
+----------------------
+
+Every figure below comes from the model bench of signoff/baira.toml, run with
+``signoff sim`` on this machine. The array is the extracted layout of
+baira_cdac and every other cell is its schematic. The parameters are those of
+the plain runs (no mismatch).
+
+==========================================  ========  =========  ========
+Parameter                                   typical   slow_cold  fast_hot
+==========================================  ========  =========  ========
+BP8, 512 w_k / w, units                     255.996   255.997    255.992
+BP7                                         127.992   127.993    127.993
+BP6                                         63.954    63.958     63.950
+BP5                                         31.979    31.981     31.978
+BP4                                         16.032    16.029     16.035
+BP3                                         8.023     8.021      8.026
+BP2                                         4.011     4.010      4.013
+BP1                                         2.006     2.005      2.007
+BP0                                         1.003     1.003      1.003
+BPD                                         1.003     1.003      1.003
+Attenuation w, sum of w_k                   0.8780    0.8846     0.8730
+Top-plate capacitance, each side, pF        5.586     6.075      5.097
+Comparator offset v_os, uV                  +6.8      +6.8       +6.8
+Comparator noise n_comp, uV rms             73.60     63.61      95.86
+==========================================  ========  =========  ========
+
+The normalised weights agree with the static figures of the cdac_weights
+testbench in the array page to 0.001 unit at typical, so the switches and the
+comparator's gate change the ratios by less than the measurement resolves.
+v_os is the comparator bench's fine pass, which reads its trip in 50 uV steps.
+
+==========================  ================  ================  ================
+Figure                      typical           slow_cold         fast_hot
+==========================  ================  ================  ================
+DNL, plain run, LSB         -0.212 to +0.178  -0.212 to +0.220  -0.190 to +0.196
+DNL, 8 samples, LSB         -0.304 to +0.279  -0.298 to +0.247  -0.278 to +0.256
+INL, plain run, LSB         -0.113 to +0.204  -0.124 to +0.179  -0.172 to +0.226
+INL, 8 samples, LSB         -0.264 to +0.263  -0.245 to +0.233  -0.247 to +0.296
+Missing codes               0                 0                 0
+Quantization, uV rms        56.4              56.4              56.4
+kT/C at the input, uV rms   43.9              39.8              50.5
+Comparator at the input     83.8              71.9              109.8
+noise_uv                    110.14            99.68             133.35
+dr_db                       77.22             78.09             75.56
+==========================  ================  ================  ================
+
+The DNL and INL are the worst of both ranges, and the fine range sets them.
+Their spread is the counting error of about 100 hits a code (see Results
+above), which is larger than the array's own DNL of about 0.1 LSB at BP5 and
+BP6. Over the 8 samples noise_uv stayed within 109.86 to 110.67 (typical),
+99.48 to 100.10 (slow_cold) and 132.86 to 134.11 uV (fast_hot), and dr_db
+within 0.05 dB of the plain run. dynamic_range and its stretch are met at
+every corner, with fast_hot the worst at 75.56 dB.
+
+A model-bench run took 58 to 68 s of CPU: 14 to 20 s for the weights
+testbench, 16 to 22 s for the comparator, 4 to 5 s for the noise testbench and
+21 to 27 s for the two sines and the script. The spread comes from other runs
+sharing the machine. The 27 runs of a sign-off therefore take about 26 to
+31 CPU minutes.
+
+The agreement bench, plain run at each corner, gives these words (transistors /
+model). The first three inputs are converted in the fine range and the others in
+the coarse range, in both the transistors and the model.
+
+=========  ===========  ===========  ===========
+Input, mV  typical      slow_cold    fast_hot
+=========  ===========  ===========  ===========
+50.098     255 / 256    256 / 256    254 / 256
+19.629     99 / 100     100 / 100    99 / 100
+96.000     490 / 491    491 / 491    490 / 491
+104.000    532 / 532    532 / 532    532 / 532
+200.800    1028 / 1028  1028 / 1028  1028 / 1028
+400.800    2052 / 2052  2052 / 2052  2052 / 2052
+586.700    3004 / 3004  3004 / 3004  3004 / 3004
+761.700    3900 / 3900  3900 / 3900  3900 / 3900
+=========  ===========  ===========  ===========
+
+code_difference_lsb is 1 at typical, 0 at slow_cold and 2 at fast_hot, against
+the limit of 1, so model_agreement is missed at fast_hot. Every range flag
+agreed. The coarse codes agree at every corner. In the fine range the
+transistors read low because the converter holds an offset that the model
+lacks. In a design run of the weights testbench, V(TOPP) - V(TOPN) moved by
++207 uV at typical, +97 uV at slow_cold and +378 uV at fast_hot between the
+sampled state and the first step, after TOP and SMP fell at zero input, while
+the comparator's own trip is 7 uV. The failure note on the model agreement at
+fast_hot has the details. The runs took 507 s (typical), 495 s (slow_cold) and
+515 s (fast_hot) of CPU, of which about 40 s are the parameter decks.
+
+With the planted fault the model bench gave:
+
+==========================================  ========  =========  ========
+Figure                                      typical   slow_cold  fast_hot
+==========================================  ========  =========  ========
+Preamplifier bandwidth, MHz                 124.7     117.7      133.5
+Comparator noise at its input, uV rms       123.36    109.80     155.16
+noise_uv                                    157.49    141.99     193.02
+dr_db                                       74.12     75.02      72.35
+==========================================  ========  =========  ========
+
+dynamic_range (70 dB) and fine_noise (253 uV) are still met, so the entry
+aimed at dynamic_range is not caught. The stretch row (74 dB) is missed at
+fast_hot, and the entry aimed at dynamic_range_stretch is the one that catches
+the fault.
