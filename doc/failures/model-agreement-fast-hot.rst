@@ -23,7 +23,8 @@ and 2.2 fine LSB at the input. The figure of that testbench does not match the
 converter exactly, because its controls come through 50 Ohm with 1 ns edges
 and not through the logic's buffers at the converter's timing, and the
 transistors' codes at 19.629 and 96.000 mV at fast_hot point to about 1 to
-2 LSB.
+2 LSB. Both design runs added measures to a copy of their testbench, and the
+copies are not committed.
 
 Fix
 ---
