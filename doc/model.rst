@@ -353,9 +353,10 @@ the limit of 1, so model_agreement is missed at fast_hot. Every range flag
 agreed. The coarse codes agree at every corner. In the fine range the
 transistors read low because the converter holds an offset that the model
 lacks. In a design run of the weights testbench with one more measure (not
-committed), V(TOPP) - V(TOPN) moved by +207 uV at typical, +97 uV at slow_cold and +378 uV at fast_hot between the
-sampled state and the first step, after TOP and SMP fell at zero input, while
-the comparator's own trip is 7 uV. The failure note on the model agreement at
+committed), V(TOPP) - V(TOPN) moved by +207 uV at typical, +97 uV at
+slow_cold and +378 uV at fast_hot between the sampled state and the first
+step, after TOP and SMP fell at zero input, while the comparator's own trip is
+7 uV. The failure note on the model agreement at
 fast_hot has the details. The runs took 507 s (typical), 495 s (slow_cold) and
 515 s (fast_hot) of CPU, of which about 40 s are the parameter decks.
 
