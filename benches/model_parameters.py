@@ -56,18 +56,18 @@ def spice_options():
     return tomllib.loads(CONFIG.read_text())["spice"]["options"]
 
 
-def expand(path, seen=None):
+def expand(path, root=ROOT, seen=None):
     """Lines of a deck with $ROOT replaced and the project's own includes inlined once."""
     seen = set() if seen is None else seen
     lines = []
     for line in Path(path).read_text().splitlines():
-        line = line.replace("$ROOT", str(ROOT))
+        line = line.replace("$ROOT", str(root))
         match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if match and Path(match.group(1)).resolve().is_relative_to(ROOT):
+        if match and Path(match.group(1)).resolve().is_relative_to(Path(root).resolve()):
             target = Path(match.group(1)).resolve()
             if target not in seen:
                 seen.add(target)
-                lines += expand(target, seen)
+                lines += expand(target, root, seen)
             continue
         lines.append(line)
     return lines
@@ -80,8 +80,8 @@ def kit_path(*parts):
     return Path(root, KIT, *parts)
 
 
-def write_deck(body, header, netlist, out):
-    title, *rest = expand(body)
+def write_deck(body, header, netlist, out, root=ROOT):
+    title, *rest = expand(body, root)
     lines = [title, f".include {header}", f".option {spice_options()}", f".include {netlist}"]
     if any("sg13g2_" in line.lower() for line in rest if not line.lstrip().startswith("*")):
         lines.append(f".include {kit_path('libs.ref', 'sg13g2_stdcell', 'spice', 'sg13g2_stdcell.spice')}")

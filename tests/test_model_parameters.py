@@ -92,23 +92,22 @@ def test_deck_is_wrapped(tmp_path, monkeypatch):
     kit = tmp_path / "pdk"
     (kit / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice").mkdir(parents=True)
     monkeypatch.setenv("PDK_ROOT", str(kit))
-    part = mp.ROOT / "build" / "test_wrap_part.spice"
-    part.parent.mkdir(exist_ok=True)
-    part.write_text(".subckt part a b\nR1 a b 1k\n.ends part\n")
+    root = tmp_path / "project"
+    (root / "spice").mkdir(parents=True)
+    (root / "spice" / "part.spice").write_text(".include $ROOT/spice/leaf.spice\n.subckt part a b\nX1 a b leaf\n.ends part\n")
+    (root / "spice" / "leaf.spice").write_text(".subckt leaf a b\nR1 a b 1k\n.ends leaf\n")
     body = tmp_path / "body.sp"
-    body.write_text("test title\n.include $ROOT/build/test_wrap_part.spice\n"
-                    ".include $ROOT/build/test_wrap_part.spice\nX1 a 0 part\nX2 y a vdd 0 sg13g2_buf_1\n"
+    body.write_text("test title\n.include $ROOT/spice/part.spice\n"
+                    ".include $ROOT/spice/part.spice\nX1 a 0 part\nX2 y a vdd 0 sg13g2_buf_1\n"
                     ".control\nsource $ROOT/benches/read_codes.ctl\n.endc\n.end\n")
-    try:
-        mp.write_deck(body, "/h/header.spice", "/n/cells.spice", tmp_path / "deck.sp")
-    finally:
-        part.unlink()
+    mp.write_deck(body, "/h/header.spice", "/n/cells.spice", tmp_path / "deck.sp", root=root)
     lines = (tmp_path / "deck.sp").read_text().splitlines()
     assert lines[:4] == ["test title", ".include /h/header.spice", ".option method=gear reltol=1e-4",
                          ".include /n/cells.spice"]
     assert lines[4].endswith("sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    assert lines.count(".subckt part a b") == 1
-    assert f"source {mp.ROOT}/benches/read_codes.ctl" in lines
+    assert lines.count(".subckt part a b") == 1 and lines.count(".subckt leaf a b") == 1
+    assert lines.index(".subckt leaf a b") < lines.index(".subckt part a b")
+    assert f"source {root}/benches/read_codes.ctl" in lines
     assert not any("$ROOT" in line for line in lines)
 
 
