@@ -24,7 +24,11 @@ converter exactly, because its controls come through 50 Ohm with 1 ns edges
 and not through the logic's buffers at the converter's timing, and the
 transistors' codes at 19.629 and 96.000 mV at fast_hot point to about 1 to
 2 LSB. Both design runs added measures to a copy of their testbench, and the
-copies are not committed.
+copies are not committed. With those sampling figures taken off v_os in a copy
+of each corner's parameter file, the noiseless model converted the three fine
+inputs to 255, 99 and 490 at typical (the transistors' words), 254, 98 and 489
+at fast_hot and 255, 100 and 491 at slow_cold, so no word would differ by more
+than 1.
 
 Fix
 ---
