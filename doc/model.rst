@@ -219,13 +219,20 @@ plates), and every other weight follows from BP0 upwards. The two failure
 notes on the weight steps give the trials behind the swap and the 40 ns.
 
 The sampled top-plate capacitance is taken before the transient, by an AC run
-at 100 kHz with TOP and SMP high, as the charge per volt of VCM. Both top
-plates move together on VCM, so the TOPP to TOPN coupling holds no charge and
-the figure is the sum of both plates' capacitance to every other node. Each
-side is given half. kT/C_P + kT/C_N changes only in the second order of an
+at 100 kHz with TOP and SMP high, as the charge per volt of VCM. Each side is
+given half of it. kT/C_P + kT/C_N changes only in the second order of an
 unequal split, and the two sides hold the same units, sampler switches and
-comparator input. Leaving out the coupling (119 fF on the extracted array)
-overstates the differential kT/C variance by about 4%.
+comparator input. VCM moves both top plates together, so the figure is a
+common-mode capacitance. It leaves out the TOPP to TOPN coupling and the share
+of the preamplifier's gate that only a difference of the inputs sees, because
+the tail follows a common-mode step. For matched sides the differential
+variance is 2kT / (C + C_c), with C the capacitance of one side to everything
+but the other and C_c the coupling, and the attenuation is w = C_A / (C + C_c),
+with C_A the P array's own capacitance. With C_A = 5332.9 fF from the array
+page and w = 0.8780, C + C_c is 6.074 pF at typical, 8.7% above the 5.586 pF
+that the model takes (8.4% at slow_cold and 8.8% at fast_hot). The model's
+kT/C term is therefore about 4% high in rms, 43.9 against 42.1 uV at typical,
+which errs on the safe side.
 
 The comparator and noise testbenches run as they are. The comparator's INP is
 TOPN, so its trip point in INP - INN is the negative of the model's v_os.
