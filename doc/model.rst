@@ -226,8 +226,8 @@ comparator input. VCM moves both top plates together, so the figure is a
 common-mode capacitance. It leaves out the TOPP to TOPN coupling and the share
 of the preamplifier's gate that only a difference of the inputs sees, because
 the tail follows a common-mode step. For matched sides the differential
-variance is 2kT / (C + C_c), with C the capacitance of one side to everything
-but the other and C_c the coupling, and the attenuation is w = C_A / (C + C_c),
+variance is 2kT / (C + C_c), with C the whole capacitance of one side, the
+coupling C_c included, and the attenuation is w = C_A / (C + C_c),
 with C_A the P array's own capacitance. With C_A = 5332.9 fF from the array
 page and w = 0.8780, C + C_c is 6.074 pF at typical, 8.7% above the 5.586 pF
 that the model takes (8.4% at slow_cold and 8.8% at fast_hot). The model's
