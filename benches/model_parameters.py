@@ -190,8 +190,8 @@ def parameters(weight_record, logs, temperature_c):
     offset_log, noise_log = logs["offset"], logs["noise"]
     edges, capacitance = read_weight_record(weight_record)
     found = {f"weight_{group}": value for group, value in weights(edges).items()}
-    # a vcm step moves both top plates together, so their coupling holds no
-    # charge, and the arrays are matched, so each side takes half
+    # vcm moves both top plates together, so the coupling between them holds no
+    # charge, and the sides are matched, so each takes half
     found["top_capacitance_p_f"] = capacitance / 2
     found["top_capacitance_n_f"] = capacitance / 2
     # the comparator's inp is topn, so its trip in inp - inn is -v_os
