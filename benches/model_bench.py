@@ -19,7 +19,7 @@ import run_model  # noqa: E402
 FINE_SINE_MV = (-12.0, 112.0)
 WHOLE_SINE_MV = (-10.0, 810.0)
 CONVERSIONS = 100_000
-PLAIN_SEED = 1
+PLAIN_SEED = 0
 FIGURES = ("dnl_lsb", "inl_lsb", "missing_codes", "noise_uv", "dr_db")
 
 
@@ -29,7 +29,7 @@ def cpu_seconds():
 
 
 def model_seeds(signoff_seed):
-    """Seeds of the fine and whole sines, two apart for every sample."""
+    """Seeds of the fine and whole sines, 1 and 2 on a plain run and two more for every sample."""
     base = int(signoff_seed) if signoff_seed else PLAIN_SEED
     if base < 0:
         raise ValueError(f"seed {base} is negative")

@@ -5,7 +5,8 @@ from conftest import ROOT
 
 
 def test_seeds_of_plain_runs_and_samples():
-    assert model_bench.model_seeds(None) == model_bench.model_seeds("") == (3, 4)
+    assert model_bench.model_seeds(None) == model_bench.model_seeds("") == (1, 2)
+    assert model_bench.model_seeds("1") == (3, 4)
     assert model_bench.model_seeds("7") == (15, 16)
     assert model_bench.model_seeds("8") == (17, 18)
 
