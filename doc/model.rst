@@ -245,7 +245,7 @@ benches/model_bench.py) runs the three parameter decks, then the model with
 noise on over the fine sine (-12 to 112 mV) and the whole sine (-10 to
 810 mV), 100,000 conversions each, and the code-density script. It prints the
 script's figures. The two sines are seeded with 2s + 1 and 2s + 2 from the
-sample's seed s (SIGNOFF_SEED, 1 on a plain run). The bench's folder keeps
+sample's seed s (SIGNOFF_SEED, 0 on a plain run). The bench's folder keeps
 model_params.txt, both records (fine_sine.txt, whole_sine.txt), the per-code
 table code_density.csv and each deck's netlist and log.
 
@@ -312,9 +312,9 @@ v_os is the comparator bench's fine pass, which reads its trip in 50 uV steps.
 ==========================  ================  ================  ================
 Figure                      typical           slow_cold         fast_hot
 ==========================  ================  ================  ================
-DNL, plain run, LSB         -0.212 to +0.178  -0.212 to +0.220  -0.190 to +0.196
+DNL, plain run, LSB         -0.200 to +0.291  -0.196 to +0.291  -0.246 to +0.311
 DNL, 8 samples, LSB         -0.304 to +0.279  -0.298 to +0.247  -0.278 to +0.256
-INL, plain run, LSB         -0.113 to +0.204  -0.124 to +0.179  -0.172 to +0.226
+INL, plain run, LSB         -0.276 to +0.138  -0.261 to +0.130  -0.258 to +0.156
 INL, 8 samples, LSB         -0.264 to +0.263  -0.245 to +0.233  -0.247 to +0.296
 Missing codes               0                 0                 0
 Quantization, uV rms        56.4              56.4              56.4
@@ -327,16 +327,17 @@ dr_db                       77.22             78.09             75.56
 The DNL and INL are the worst of both ranges, and the fine range sets them.
 Their spread is the counting error of about 100 hits a code (see Results
 above), which is larger than the array's own DNL of about 0.1 LSB at BP5 and
-BP6. Over the 8 samples noise_uv stayed within 109.86 to 110.67 (typical),
+BP6. The plain runs share the sines' seeds 1 and 2 at every corner, so their
+DNL looks alike. Over the 8 samples noise_uv stayed within 109.86 to 110.67 (typical),
 99.48 to 100.10 (slow_cold) and 132.86 to 134.11 uV (fast_hot), and dr_db
 within 0.05 dB of the plain run. dynamic_range and its stretch are met at
 every corner, with fast_hot the worst at 75.56 dB.
 
-A model-bench run took 58 to 68 s of CPU: 14 to 20 s for the weights
-testbench, 16 to 22 s for the comparator, 4 to 5 s for the noise testbench and
+A model-bench run took 58 to 68 s of CPU: 13 to 20 s for the weights
+testbench, 14 to 22 s for the comparator, 4 to 6 s for the noise testbench and
 21 to 27 s for the two sines and the script. The spread comes from other runs
-sharing the machine. The 27 runs of a sign-off therefore take about 26 to
-31 CPU minutes.
+sharing the machine, and one run with four others beside it took 75 s. The
+27 runs of a sign-off therefore take about 26 to 31 CPU minutes.
 
 The agreement bench, plain run at each corner, gives these words (transistors /
 model). The first three inputs are converted in the fine range and the others in
