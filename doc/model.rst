@@ -280,10 +280,13 @@ build/fault.
 Results at the corners
 ----------------------
 
-Every figure below comes from the model bench of signoff/baira.toml, run with
-``signoff sim`` on this machine. The array is the extracted layout of
-baira_cdac and every other cell is its schematic. The parameters are those of
-the plain runs (no mismatch).
+Every figure below comes from the benches of signoff/baira.toml run on this
+machine with ``signoff sim``: the model bench plain at the three corners
+(``--samples 0``) and with 8 mismatch samples at each corner (``--samples 8``),
+the agreement bench plain at the three corners, and the model bench with the
+planted fault through ``make model-fault``. The array is the extracted layout
+of baira_cdac and every other cell is its schematic. The parameters are those
+of the plain runs.
 
 ==========================================  ========  =========  ========
 Parameter                                   typical   slow_cold  fast_hot
