@@ -215,8 +215,9 @@ every smaller group and the dummy. The HI word steps through 0, 1, 2, 3, 4, 7,
 fall. The step of V(TOPP) - V(TOPN) over the step of V(BPk), both read 0.5 ns
 before the next edge, is w_k less the sum of the smaller weights. The dummy's
 own weight is the mean of its two lone steps (edges 0 and 2, 1.4 mV on the top
-plates), and every other weight follows from BP0 upwards. The two failure
-notes on the weight steps give the trials behind the swap and the 40 ns.
+plates), and every other weight follows from BP0 upwards. The failure notes
+One-sided weight steps read low and Weight steps read before they settled give
+the runs behind the swap and the 40 ns.
 
 The sampled top-plate capacitance is taken before the transient, by an AC run
 at 100 kHz with TOP and SMP high, as the charge per volt of VCM. Each side is
@@ -228,8 +229,8 @@ of the preamplifier's gate that only a difference of the inputs sees, because
 the tail follows a common-mode step. For matched sides the differential
 variance is 2kT / (C + C_c), with C the whole capacitance of one side, the
 coupling C_c included, and the attenuation is w = C_A / (C + C_c),
-with C_A the P array's own capacitance. With C_A = 5332.9 fF from the array
-page and w = 0.8780, C + C_c is 6.074 pF at typical, 8.7% above the 5.586 pF
+with C_A the P array's own capacitance. With C_A = 5332.9 fF (Capacitor arrays
+and switches, Extracted figures) and w = 0.8780, C + C_c is 6.074 pF at typical, 8.7% above the 5.586 pF
 that the model takes (8.4% at slow_cold and 8.8% at fast_hot). The model's
 kT/C term is therefore about 4% high in rms, 43.9 against 42.1 uV at typical,
 which errs on the safe side.
@@ -308,7 +309,8 @@ Comparator noise n_comp, uV rms             73.60     63.61      95.86
 ==========================================  ========  =========  ========
 
 The normalised weights agree with the static figures of the cdac_weights
-testbench in the array page to 0.001 unit at typical, so the switches and the
+testbench (Capacitor arrays and switches, Extracted figures) to 0.001 unit at
+typical, so the switches and the
 comparator's gate change the ratios by less than the measurement resolves.
 v_os is the comparator bench's fine pass, which reads its trip in 50 uV steps.
 
@@ -367,8 +369,8 @@ lacks. In a design run of the weights testbench with one more measure (not
 committed), V(TOPP) - V(TOPN) moved by +207 uV at typical, +97 uV at
 slow_cold and +378 uV at fast_hot between the sampled state and the first
 step, after TOP and SMP fell at zero input, while the comparator's own trip is
-7 uV. The failure note on the model agreement at
-fast_hot has the details. The runs took 507 s (typical), 495 s (slow_cold) and
+7 uV. The failure note Model and transistors two codes apart at fast_hot has
+the details. The runs took 507 s (typical), 495 s (slow_cold) and
 515 s (fast_hot) of CPU, of which about 40 s are the parameter decks.
 
 With the planted fault the model bench gave:
