@@ -122,12 +122,10 @@ CGN topn 0 250f
 .meas tran settle_range_lsb param='abs(range_35_v-range_end_v)/((fine_end_v-fine_start_v)/256)'
 .meas tran settle_coarse_lsb param='abs(coarse_35_v-coarse_end_v)/(8*(fine_end_v-fine_start_v)/256)'
 
-* break-before-make: a switch's drive is how far its gate has left the off level (the
-* larger of nmos and pmos for a tg), and of each pair of switches on one bottom plate
-* the smaller drive counts; its peak over the run stays below the threshold of the
-* switches only when no two of them are on at once
-.meas tran overlap8_v max par('max(max(min(max(v(sin),v(vdda)-v(sinb)),max(v(xs8.ghi),v(vdda)-v(xs8.phi))),min(max(v(sin),v(vdda)-v(sinb)),v(xs8.glo))),min(max(v(xs8.ghi),v(vdda)-v(xs8.phi)),v(xs8.glo)))') from=1n to={9*T}
-.meas tran overlap0_v max par('max(max(min(max(v(sin),v(vdda)-v(sinb)),max(v(xs0.ghi),v(vdda)-v(xs0.phi))),min(max(v(sin),v(vdda)-v(sinb)),v(xs0.glo))),min(max(v(xs0.ghi),v(vdda)-v(xs0.phi)),v(xs0.glo)))') from=1n to={9*T}
-.meas tran overlapn_v max par('min(max(v(sin),v(vdda)-v(sinb)),v(ref))') from=1n to={9*T}
+* break-before-make, no two switches of one bottom plate on at once
+.include $ROOT/benches/overlap.inc
+.meas tran overlap8_v max par('worst_pair(tg_drive(v(sin), v(sinb), v(vdda)), tg_drive(v(xs8.ghi), v(xs8.phi), v(vdda)), v(xs8.glo))') from=1n to={9*T}
+.meas tran overlap0_v max par('worst_pair(tg_drive(v(sin), v(sinb), v(vdda)), tg_drive(v(xs0.ghi), v(xs0.phi), v(vdda)), v(xs0.glo))') from=1n to={9*T}
+.meas tran overlapn_v max par('min(tg_drive(v(sin), v(sinb), v(vdda)), v(ref))') from=1n to={9*T}
 
 .end

@@ -300,6 +300,10 @@ switches on one bottom plate the smaller of the two. The overlap is the peak
 of that over the run, for the 256-unit group, the unit group and BN, and it
 must stay well below the threshold of the switches. The cycles of the deck
 hold every change between VINP, VREFH and VRL in both directions.
+The two functions of the measure are in benches/overlap.inc, and
+tests/test_overlap.py runs them on gate edges of known overlap (0, 0.3, 0.6
+and 0.9 V, the worst pair in either order, and a missing node, which gives no
+figure).
 
 ====================================  ========  =========  ========  ==========
 Figure                                typical   slow_cold  fast_hot  Budget
