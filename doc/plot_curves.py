@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Datasheet curves, each drawn from the files of one named run."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+PERIOD_US = 1 / 12
+FIGURE = {"figsize": (6.4, 4.8), "dpi": 100}
+
+
+def read_columns(path, names):
+    rows = Path(path).read_text().split("\n")
+    header = rows[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        sys.exit(f"plot_curves: {path} has no column {', '.join(missing)}")
+    table = np.loadtxt(rows[1:], ndmin=2)
+    return {name: table[:, header.index(name)] for name in names}
+
+
+def cycle_means(time_us, values):
+    edges = np.arange(0, time_us[-1], PERIOD_US)
+    index = np.digitize(time_us, edges)
+    means = np.array([values[index == k].mean() for k in range(1, len(edges))])
+    return edges[:-1] + PERIOD_US / 2, means
+
+
+def wake(args):
+    data = read_columns(args.wave, ["time_us", "vdda_ua", "pd", "valid", "nbias", "topp", "topn"])
+    time_us = data["time_us"]
+    figure, axes = plt.subplots(3, 1, sharex=True, **FIGURE)
+
+    axes[0].plot(time_us, data["pd"], label="PD")
+    axes[0].plot(time_us, data["valid"], label="VALID")
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="upper right")
+
+    centres, means = cycle_means(time_us, data["vdda_ua"])
+    axes[1].step(centres, np.maximum(means, 1e-3), where="mid")
+    axes[1].set_yscale("log")
+    axes[1].set_ylabel("VDDA, uA\n(cycle mean)")
+
+    axes[2].plot(time_us, data["nbias"], label="NBIAS")
+    axes[2].plot(time_us, data["topp"], label="TOPP")
+    axes[2].plot(time_us, data["topn"], label="TOPN")
+    axes[2].set_ylabel("V")
+    axes[2].set_xlabel("time, us")
+    axes[2].legend(loc="lower right")
+
+    figure.suptitle(args.title)
+    figure.tight_layout()
+    figure.savefig(args.png)
+
+
+def read_table(path):
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        sys.exit(f"plot_curves: {path} is empty")
+    return rows
+
+
+def linearity(args):
+    rows = read_table(args.table)
+    figure, axes = plt.subplots(2, 2, sharex="col", **FIGURE)
+    for column, name in enumerate(["fine", "coarse"]):
+        picked = [row for row in rows if row["range"] == name]
+        if not picked:
+            sys.exit(f"plot_curves: {args.table} has no {name} codes")
+        codes = np.array([int(row["code"]) for row in picked])
+        for line, figure_name in enumerate(["dnl", "inl"]):
+            values = np.array([float(row[f"{figure_name}_lsb"]) for row in picked])
+            axes[line][column].step(codes, values, where="mid", linewidth=0.7)
+            axes[line][column].set_ylabel(f"{figure_name.upper()}, LSB")
+            axes[line][column].grid(alpha=0.3)
+        axes[0][column].set_title(f"{name} range")
+        axes[1][column].set_xlabel("9-bit code")
+    figure.suptitle(args.title)
+    figure.tight_layout()
+    figure.savefig(args.png)
+
+
+def transfer(args):
+    rows = read_table(args.record)
+    signal_mv = np.array([float(row["input_mv"]) for row in rows])
+    word = np.array([int(row["code"]) for row in rows])
+    coarse = np.array([int(row["coarse"]) for row in rows])
+    figure, axis = plt.subplots(**FIGURE)
+    axis.step(signal_mv, word, where="post", label="model")
+    axis.plot(signal_mv, np.floor(signal_mv / 0.1953125), linestyle=":", label="ideal 12-bit")
+    for flag, mark in [(0, "fine"), (1, "coarse")]:
+        picked = coarse == flag
+        axis.plot(signal_mv[picked], word[picked], ".", markersize=3, label=mark)
+    axis.axvline(100, color="grey", linewidth=0.6)
+    axis.set_xlabel("signal above VINN, mV")
+    axis.set_ylabel("DATA")
+    axis.legend()
+    axis.set_title(args.title)
+    figure.tight_layout()
+    figure.savefig(args.png)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("wake", help="power-down and wake-up waveform")
+    command.add_argument("wave")
+    command.set_defaults(run=wake)
+
+    command = commands.add_parser("linearity", help="dnl and inl of both ranges")
+    command.add_argument("table")
+    command.set_defaults(run=linearity)
+
+    command = commands.add_parser("transfer", help="transfer across the range boundary")
+    command.add_argument("record")
+    command.set_defaults(run=transfer)
+
+    for command in commands.choices.values():
+        command.add_argument("png")
+        command.add_argument("--title", default="")
+    args = parser.parse_args(argv)
+    for name in ("wave", "table", "record"):
+        path = getattr(args, name, None)
+        if path is not None and not Path(path).is_file():
+            sys.exit(f"plot_curves: no file {path}")
+    args.run(args)
+
+
+if __name__ == "__main__":
+    main()
