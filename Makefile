@@ -4,7 +4,7 @@ BUILD    := build
 VENV     := $(BUILD)/venv
 
 .PHONY: all rtl venv test convert array design crossings tables cdac gds picture model model-check \
-        model-bench agreement model-fault logic-bench flow clean
+        model-bench agreement model-fault logic-bench flow plots clean
 
 all: rtl gds
 
@@ -93,6 +93,20 @@ logic-bench:
 # stock openroad flow on the logic, then slow and fast timing
 flow:
 	$(PYTHON) flow/run.py --work $(BUILD)/flow
+
+# datasheet curves from the model bench's typical run under RUN and the wake-up design deck
+RUN       ?= $(BUILD)/signoff/baira
+MODEL_RUN := $(RUN)/spec/model/typical
+WAKE_RUN  := $(BUILD)/design/wake_waveform-typical
+
+plots: venv rtl gds
+	$(VENV)/bin/python doc/plot_curves.py linearity $(MODEL_RUN)/code_density.csv \
+		doc/baira_linearity.png --title "model bench, typical, 100,000 conversions a range"
+	$(VENV)/bin/python doc/plot_curves.py transfer $(MODEL_RUN)/model_params.txt \
+		doc/baira_transfer.png --workdir $(BUILD)/plots --title "model, typical parameters, noise off"
+	signoff sim $(DESIGN) wake_waveform --corner typical --out $(WAKE_RUN)
+	$(VENV)/bin/python doc/plot_curves.py wake $(WAKE_RUN)/spec/wake_waveform/typical/wake.txt \
+		doc/baira_wake.png --title "wake_waveform, typical, extracted array"
 
 # eight inputs at typical, codes and power
 convert: venv rtl gds

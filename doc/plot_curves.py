@@ -62,7 +62,7 @@ def wake(args):
 
 def read_table(path):
     with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
     if not rows:
         sys.exit(f"plot_curves: {path} is empty")
     return rows
@@ -89,10 +89,21 @@ def linearity(args):
 
 
 def transfer(args):
-    rows = read_table(args.record)
-    signal_mv = np.array([float(row["input_mv"]) for row in rows])
-    word = np.array([int(row["code"]) for row in rows])
-    coarse = np.array([int(row["coarse"]) for row in rows])
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+    import run_model
+
+    inputs_mv = np.round(np.arange(args.low_mv, args.high_mv + 1e-9, args.step_mv), 4)
+    workdir = Path(args.workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        record = run_model.run_inputs(args.params, list(inputs_mv), workdir / "transfer.txt",
+                                      noise=False, workdir=workdir)
+        rows = run_model.read_record(record)
+    except (run_model.RecordError, run_model.ModelError) as error:
+        sys.exit(f"plot_curves: {error}")
+    signal_mv = np.array([row["input_uv"] / 1000 for row in rows])
+    word = np.array([row["code"] for row in rows])
+    coarse = np.array([row["coarse"] for row in rows])
     figure, axis = plt.subplots(**FIGURE)
     axis.step(signal_mv, word, where="post", label="model")
     axis.plot(signal_mv, np.floor(signal_mv / 0.1953125), linestyle=":", label="ideal 12-bit")
@@ -121,14 +132,18 @@ def main(argv=None):
     command.set_defaults(run=linearity)
 
     command = commands.add_parser("transfer", help="transfer across the range boundary")
-    command.add_argument("record")
+    command.add_argument("params")
+    command.add_argument("--low-mv", type=float, default=96.0)
+    command.add_argument("--high-mv", type=float, default=104.0)
+    command.add_argument("--step-mv", type=float, default=0.025)
+    command.add_argument("--workdir", default="build/plots")
     command.set_defaults(run=transfer)
 
     for command in commands.choices.values():
         command.add_argument("png")
         command.add_argument("--title", default="")
     args = parser.parse_args(argv)
-    for name in ("wave", "table", "record"):
+    for name in ("wave", "table", "params"):
         path = getattr(args, name, None)
         if path is not None and not Path(path).is_file():
             sys.exit(f"plot_curves: no file {path}")
