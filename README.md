@@ -129,8 +129,10 @@ time on 2 cores.
 ## Use
 
 The project needs `signoff`, the sign-off command of this machine, besides
-ngspice with d_cosim, Icarus Verilog, Yosys and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
+ngspice with d_cosim, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under
+`$PDK_ROOT`. The Python packages (pytest, NumPy, gdstk, KLayout's module and
+matplotlib for the datasheet's curves) are installed from requirements.txt. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 Convert the eight inputs at typical on the extracted array and print the codes:
 
@@ -155,6 +157,16 @@ testbench at the four crossings:
 `make array` runs the array's own sign-off (DRC, LVS and the extracted
 weights), and `make picture` draws its PNG for its page from the built GDS.
 
+The model, the logic and the flow have targets of their own:
+
+    make model-check                  model on the ideal parameter set, both sines
+    make model-bench CORNER=fast_hot  parameter decks and the model bench at one corner
+    make agreement CORNER=typical     transistors against the model, eight inputs
+    make model-fault                  the planted preamplifier fault through the model bench
+    make logic-bench                  self-checking logic bench and reset test
+    make flow                         stock OpenROAD flow on the logic, slow and fast timing
+    make plots RUN=build/signoff/baira  the datasheet's curves from a sign-off run
+
 ## Files
 
 | Folder | Contents |
@@ -162,9 +174,11 @@ weights), and `make picture` draws its PNG for its page from the built GDS.
 | spice/ | one cell a file, and the parents |
 | layout/ | the gdstk script of the array, its picture script and the rule script |
 | rtl/ | the SAR logic |
-| benches/ | the ngspice decks, the bench sources and the code reader |
+| model/ | the real-number model around the logic, its runner and the code-density script |
+| benches/ | the ngspice decks, the bench sources, the code reader, the model's parameter runner, and the model, agreement and logic benches |
+| flow/ | the OpenROAD configuration of the logic and its run and timing script |
 | sizing/ | the gm/ID, switch and delay sweeps and their generated tables |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | design/ | the configuration of the design decks, with the crossings |
 | tests/ | tests of the project's own measurement code, with tests/cases/ |
-| doc/ | block pages, the design review table and the design-failure notes |
+| doc/ | the datasheet, block pages, the design review table, the design-failure notes, and the script of the datasheet's curves |
