@@ -32,7 +32,8 @@ pending list of the sign-off.
      - serious
      - The code-density script judges fine codes 1 to 511 and coarse codes 64
        to 510
-     - pending: model bench and its script tests
+     - model bench (missing_codes, dnl and inl at three corners, 8 samples
+       each), and the script's tests on histograms with known answers
    * - Model agreement fails on noise alone near a transition
      - serious
      - The agreement compares the model with its noise and kT/C off
@@ -52,7 +53,7 @@ pending list of the sign-off.
      - minor
      - 120 uV rms at the comparator input, and the model divides the .noise
        estimate by the measured attenuation
-     - pending: model bench (dynamic_range)
+     - model bench (dynamic_range and fine_noise)
    * - Bias wake-up of 130 ns slewing plus 50 ns settling at slow_cold
      - minor
      - Budget of 250 ns, still ahead of the range decision 290 ns or more after
@@ -61,7 +62,9 @@ pending list of the sign-off.
    * - Power-down levels of the internal controls contradicted each other
      - minor
      - One table of the level of each control in power-down
-     - pending: logic bench
+     - logic bench (logic_bench), with PD entered in each cycle 0 to 11 and
+       every control checked against the table until the first conversion
+       after release
    * - CI time rested on an estimate of the CPU time of one clock cycle
      - minor
      - One whole-converter cycle is timed and recorded, the comparator ramp is
@@ -96,7 +99,7 @@ findings. The last three rows are repairs found in the landed work itself.
      - The coupling is counted twice in the 0.35 pF array budget of each side,
        and the weights are steps of V(TOPP) - V(TOPN)
      - the array's weight deck (capacitance and coupling figures in the array
-       page); the model's parameter decks and dynamic_range are pending
+       page), the model's weights deck and dynamic_range
    * - 13: at 5 s a clock cycle the benches came to about 205 CPU minutes, over
        100 minutes of wall time on 2 cores
      - serious
@@ -109,7 +112,9 @@ findings. The last three rows are repairs found in the landed work itself.
        offset of +7 mV
      - serious
      - The fine sine spans -12 to 112 mV
-     - pending: model bench and the code-density script's offset test
+     - missing_codes at every corner and sample of the model bench, and the
+       code-density script's test on records with an 8 mV offset of either
+       sign
    * - 15: point symmetry about the array centre mapped P sites onto N sites,
        and the edge columns had other neighbours than the inner ones
      - minor
@@ -150,3 +155,22 @@ findings. The last three rows are repairs found in the landed work itself.
      - Measured again after the driver rework, and the CI run's wall and CPU
        time recorded
      - the CPU times in the README
+   * - The planted fault that leaves the preamplifier's band-limiting load out
+       raises the comparator's .noise estimate to 155 uV at fast_hot, but
+       dr_db only falls to 72.35 dB there, so dynamic_range (70 dB) can't
+       catch it
+     - minor
+     - None for the binding row, because the design is not made weaker to
+       catch a fault. A second entry aims the same patch at
+       dynamic_range_stretch (74 dB), which it fails, and the entry on
+       dynamic_range stays in the pending list as a miss
+     - both [[fault]] entries of the preamplifier patch in the sign-off run
+   * - Weights read from one-sided 0.8 V steps came out about 2% low for the
+       128 units below BP7, because TOPP swings to 1.05 V, where the
+       comparator's gate and the switch junctions load it otherwise than near
+       a decision
+     - serious
+     - The weights deck swaps each group against all smaller groups and the
+       dummy, so the top plates move only by the difference
+     - the model's weights agree with the array's own weight deck within
+       0.001 unit at typical
