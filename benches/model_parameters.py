@@ -38,6 +38,7 @@ RANGES = {
     "top_capacitance_p_f": (3e-12, 10e-12),
     "top_capacitance_n_f": (3e-12, 10e-12),
     "offset_v": (-20e-3, 20e-3),
+    "pedestal_v": (-5e-3, 5e-3),
     "noise_v": (1e-6, 1e-3),
     "temperature_c": (-55.0, 150.0),
 }
@@ -142,9 +143,9 @@ def figure(name, text, key):
 
 
 def read_weight_record(path):
-    """Steps of each edge, (top-plate difference, rising plate), and the sampled capacitance."""
+    """Steps of each edge, (top-plate difference, rising plate), the sampled capacitance and the pedestal."""
     edges = {}
-    capacitance = None
+    single = {"top_capacitance_f": None, "pedestal_v": None}
     for line_number, line in enumerate(Path(path).read_text().splitlines(), 1):
         where = f"{path}:{line_number}"
         fields = line.split()
@@ -155,15 +156,16 @@ def read_weight_record(path):
             if not 0 <= index < len(EDGE_PLATES) or index in edges or fields[2] != EDGE_PLATES[index]:
                 raise ParameterError(f"{where}: unexpected edge {line!r}")
             edges[index] = (number(where, "top step", fields[3]), number(where, "plate step", fields[4]))
-        elif fields[0] == "top_capacitance_f" and len(fields) == 2 and capacitance is None:
-            capacitance = number(where, fields[0], fields[1])
+        elif fields[0] in single and len(fields) == 2 and single[fields[0]] is None:
+            single[fields[0]] = number(where, fields[0], fields[1])
         else:
             raise ParameterError(f"{where}: unreadable line {line!r}")
     if len(edges) != len(EDGE_PLATES):
         raise ParameterError(f"{path}: {len(edges)} edges recorded, {len(EDGE_PLATES)} expected")
-    if capacitance is None:
-        raise ParameterError(f"{path}: no top_capacitance_f")
-    return edges, capacitance
+    for name, value in single.items():
+        if value is None:
+            raise ParameterError(f"{path}: no {name}")
+    return edges, single["top_capacitance_f"], single["pedestal_v"]
 
 
 def weights(edges):
@@ -188,7 +190,7 @@ def parameters(weight_record, logs, temperature_c):
     for name in DECKS:
         check_log(name, logs[name])
     offset_log, noise_log = logs["offset"], logs["noise"]
-    edges, capacitance = read_weight_record(weight_record)
+    edges, capacitance, pedestal = read_weight_record(weight_record)
     found = {f"weight_{group}": value for group, value in weights(edges).items()}
     # vcm moves both top plates together, so the coupling between them holds no
     # charge, and the sides are matched, so each takes half
@@ -196,6 +198,7 @@ def parameters(weight_record, logs, temperature_c):
     found["top_capacitance_n_f"] = capacitance / 2
     # the comparator's inp is topn, so its trip in inp - inn is -v_os
     found["offset_v"] = -figure("offset", offset_log, "offset_mv") / 1000
+    found["pedestal_v"] = pedestal
     found["noise_v"] = figure("noise", noise_log, "noise_uv") * 1e-6
     found["temperature_c"] = temperature_c
     found.update(REFERENCES)

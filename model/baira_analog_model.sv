@@ -22,7 +22,7 @@ module baira_analog_model #(
   real weight [GROUPS];
   real weight_sum;
   real top_capacitance_p, top_capacitance_n;
-  real offset, comparator_noise, temperature;
+  real offset, pedestal, comparator_noise, temperature;
   real vrh, vrf, vrl;
   bit  noise_on;
   integer seed;
@@ -54,6 +54,7 @@ module baira_analog_model #(
     if (name == "vrl_v") return 17;
     if (name == "vcm_v") return 18;
     if (name == "vinn_v") return 19;
+    if (name == "pedestal_v") return 20;
     return -1;
   endfunction
 
@@ -61,7 +62,7 @@ module baira_analog_model #(
     int    fd, count, index;
     string line, name;
     real   value;
-    bit    [19:0] seen;
+    bit    [20:0] seen;
 
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "baira_analog_model: can't open parameter file %s", path);
@@ -83,6 +84,7 @@ module baira_analog_model #(
         15: vrh = value;
         16: vrf = value;
         17: vrl = value;
+        20: pedestal = value;
         // only differences reach the decision, and vinn comes in on its pin
         default: ;
       endcase
@@ -147,18 +149,19 @@ module baira_analog_model #(
     dec = 1'b0;
   end
 
-  // sampling: the top plates leave vcm with one kt/c draw of both plates
+  // sampling: the top plates leave vcm with the pedestal of the opening
+  // switches and one kt/c draw of both plates
   always @(negedge top) begin
     real ktc_draw;
     ktc_draw = noise_on ? gauss() * ktc_sigma : 0.0;
 
     // bn steps from vinn to vrl, both 0.2 V at the bench; the n array is taken
     // to match the p array
-    sampled_term = weight_sum * (vinn - vrl - vinp) + ktc_draw;
+    sampled_term = weight_sum * (vinn - vrl - vinp) + pedestal + ktc_draw;
   end
 
   // comparison on the falling clock edge, with
-  // v(topp) - v(topn) = sum of w_k (v(BPk) - vinp) + n_ktc
+  // v(topp) - v(topn) = sum of w_k (v(BPk) - vinp) + pedestal + n_ktc
   always @(negedge clk) begin
     if (len && !pda) begin
       top_difference = level[{coarse, hi}] + sampled_term;

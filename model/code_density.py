@@ -17,7 +17,10 @@ FULL_SCALE_V = 0.8
 BOLTZMANN = 1.380649e-23
 WEIGHTS = ["weight_bp8", "weight_bp7", "weight_bp6", "weight_bp5", "weight_bp4",
            "weight_bp3", "weight_bp2", "weight_bp1", "weight_bp0", "weight_bpd"]
-NOISE_PARAMS = WEIGHTS + ["top_capacitance_p_f", "top_capacitance_n_f", "noise_v", "temperature_c"]
+# the pedestal does not enter the density, but a file without it is not one that the
+# model ran on
+REQUIRED_PARAMS = WEIGHTS + ["top_capacitance_p_f", "top_capacitance_n_f", "noise_v", "temperature_c",
+                             "pedestal_v"]
 
 # a code at the sine's centre, where the density is lowest, must expect this many
 # hits, so that counting alone leaves about 1/sqrt(100) = 0.1 LSB on its DNL
@@ -43,10 +46,10 @@ def read_params(path):
             params[fields[0]] = float(fields[1])
         except ValueError:
             raise DensityError(f"{path}:{number}: unreadable line {line!r}") from None
-    missing = [name for name in NOISE_PARAMS if name not in params]
+    missing = [name for name in REQUIRED_PARAMS if name not in params]
     if missing:
         raise DensityError(f"{path} lacks {', '.join(missing)}")
-    if not all(math.isfinite(params[name]) for name in NOISE_PARAMS):
+    if not all(math.isfinite(params[name]) for name in REQUIRED_PARAMS):
         raise DensityError(f"{path} holds a value that is not a number")
     return params
 

@@ -113,7 +113,7 @@ def known_params(path, drop=None):
              "weight_bp3", "weight_bp2", "weight_bp1", "weight_bp0", "weight_bpd"]
     values = dict(zip(names, weights))
     values.update({"top_capacitance_p_f": 3e-12, "top_capacitance_n_f": 6e-12, "offset_v": 0,
-                   "noise_v": 120e-6, "temperature_c": 85})
+                   "noise_v": 120e-6, "temperature_c": 85, "pedestal_v": 3e-4})
     values.pop(drop, None)
     path.write_text("# known set\n" + "".join(f"{name} {value!r}\n" for name, value in values.items()))
     return path
@@ -132,7 +132,7 @@ def test_noise_of_a_known_set(records, capsys, tmp_path):
     assert out["dr_db"] == pytest.approx(73.357, abs=0.002)
 
 
-@pytest.mark.parametrize("drop", ["noise_v", "weight_bpd", "top_capacitance_n_f"])
+@pytest.mark.parametrize("drop", ["noise_v", "weight_bpd", "top_capacitance_n_f", "pedestal_v"])
 def test_incomplete_params_fail(records, capsys, tmp_path, drop):
     params = known_params(tmp_path / "short.txt", drop=drop)
     status, captured = run(records, "ideal", capsys, params=params)
@@ -146,3 +146,11 @@ def test_garbled_params_fail(records, capsys, tmp_path):
     status, captured = run(records, "ideal", capsys, params=params)
     assert status == 1
     assert "unreadable" in captured.err
+
+
+def test_pedestal_that_is_not_a_number_fails(records, capsys, tmp_path):
+    params = tmp_path / "nan.txt"
+    params.write_text(known_params(tmp_path / "good.txt").read_text().replace("pedestal_v 0.0003", "pedestal_v nan"))
+    status, captured = run(records, "ideal", capsys, params=params)
+    assert status == 1
+    assert "not a number" in captured.err

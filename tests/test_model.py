@@ -55,6 +55,24 @@ def test_offset_moves_every_word(tmp_path, offset_v, step):
     assert [c["coarse"] for c in conversions] == [coarse for _, coarse in expected]
 
 
+@pytest.mark.parametrize("pedestal_v, step", [(343.75e-6, -2), (-343.75e-6, 2)])
+def test_pedestal_moves_fine_words(tmp_path, pedestal_v, step):
+    # 343.75 uV on the top plates over the attenuation 0.88 is 390.6 uV at the
+    # input, two fine LSB and a quarter of a coarse LSB, which leaves the coarse
+    # words at their code centres; a pedestal raises v(topp) as a lower input would
+    conversions = convert(tmp_path, params_with(tmp_path, pedestal_v=pedestal_v), INPUTS_MV, "--noise", "off")
+    expected = [ideal_word(1e3 * v) for v in INPUTS_MV]
+    assert [(c["code"] - code, c["coarse"]) for c, (code, _) in zip(conversions, expected)] == \
+        [(step, 0)] * 3 + [(0, 1)] * 5
+
+
+def test_pedestal_and_offset_cancel(tmp_path):
+    # both act at the comparator input, the offset against v(topp) - v(topn)
+    params = params_with(tmp_path, pedestal_v=1.375e-3, offset_v=1.375e-3)
+    conversions = convert(tmp_path, params, INPUTS_MV, "--noise", "off")
+    assert [(c["code"], c["coarse"]) for c in conversions] == [ideal_word(1e3 * v) for v in INPUTS_MV]
+
+
 @pytest.mark.parametrize("changes, low, high", [
     ({"noise_v": 200e-6, "top_capacitance_p_f": 1.0, "top_capacitance_n_f": 1.0}, 0.8, 1.2),
     ({"noise_v": 0.0, "top_capacitance_p_f": 2.071e-13, "top_capacitance_n_f": 2.071e-13}, 1.0, 1.45)])
@@ -126,10 +144,10 @@ def test_short_sine_follows_its_input(tmp_path):
     assert checked > 1900
 
 
-@pytest.mark.parametrize("text", ["drop", "noise_v 1O0e-6"])
-def test_bad_params_fail(tmp_path, capsys, text):
+@pytest.mark.parametrize("drop, text", [("weight_bpd", None), ("pedestal_v", None), (None, "noise_v 1O0e-6")])
+def test_bad_params_fail(tmp_path, capsys, drop, text):
     lines = NOMINAL.read_text().splitlines()
-    lines = [line for line in lines if not line.startswith("weight_bpd")] if text == "drop" \
+    lines = [line for line in lines if not line.startswith(drop)] if drop \
         else [text if line.startswith("noise_v") else line for line in lines]
     params = tmp_path / "bad.txt"
     params.write_text("\n".join(lines) + "\n")

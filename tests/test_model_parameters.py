@@ -45,6 +45,7 @@ def test_weights_by_hand(tmp_path, capsys):
     assert found["weight_bp8"] / unit == pytest.approx(255.738)
     assert found["top_capacitance_p_f"] == pytest.approx(5.6e-12)
     assert found["noise_v"] == pytest.approx(95.9e-6)
+    assert found["pedestal_v"] == pytest.approx(287e-6)
 
 
 def test_positive_trip_gives_negative_offset(tmp_path, capsys):
@@ -64,6 +65,9 @@ def test_positive_trip_gives_negative_offset(tmp_path, capsys):
     ("parameters_wrong_plate_step", "about 0.8 V"),
     ("parameters_stalled_run", "Timestep too small"),
     ("parameters_offset_out_of_range", "offset_v"),
+    ("parameters_missing_pedestal", "no pedestal_v"),
+    ("parameters_repeated_pedestal", "unreadable line 'pedestal_v -1e-4'"),
+    ("parameters_pedestal_out_of_range", "pedestal_v = 0.0072"),
     ("no_such_case", "No such file"),
 ])
 def test_bad_logs_fail(case, message, tmp_path, capsys):

@@ -13,6 +13,7 @@ RESIDUALS = {"bp0": 0.01, "bp1": -0.02, "bp2": 0.0, "bp3": 0.03, "bp4": -0.014, 
              "bp6": -0.1, "bp7": -0.02, "bp8": -0.01}
 PLATE_STEP = 0.79985
 CAPACITANCE = 11.2e-12
+PEDESTAL_V = 2.87e-4
 TEMPERATURE = 85.0
 OFFSET_MV = -0.5
 NOISE_UV = 95.9
@@ -44,8 +45,8 @@ def edge_lines():
     return lines
 
 
-def weight_record(lines):
-    return "\n".join([f"# {GENERATED}", f"top_capacitance_f {CAPACITANCE:.6g}", *lines]) + "\n"
+def weight_record(lines, pedestal=(f"pedestal_v {PEDESTAL_V:.6g}",)):
+    return "\n".join([f"# {GENERATED}", f"top_capacitance_f {CAPACITANCE:.6g}", *pedestal, *lines]) + "\n"
 
 
 def offset_log(offset_mv=OFFSET_MV, extra=""):
@@ -65,7 +66,7 @@ def expected(offset_mv=OFFSET_MV):
     weights = known_weights()
     found = {f"weight_{group}": weights[group] for group in [f"bp{k}" for k in range(8, -1, -1)] + ["bpd"]}
     found.update({"top_capacitance_p_f": CAPACITANCE / 2, "top_capacitance_n_f": CAPACITANCE / 2,
-                  "offset_v": -offset_mv / 1000, "noise_v": NOISE_UV * 1e-6, "temperature_c": TEMPERATURE,
+                  "offset_v": -offset_mv / 1000, "pedestal_v": PEDESTAL_V, "noise_v": NOISE_UV * 1e-6, "temperature_c": TEMPERATURE,
                   "vrh_v": 1.0, "vrf_v": 0.3, "vrl_v": 0.2, "vinn_v": 0.2, "vcm_v": 0.7})
     return "".join([f"# {GENERATED}\n"] + [f"{name} {value:.12g}\n" for name, value in found.items()])
 
@@ -101,6 +102,10 @@ def main():
         "doAnalyses: TRAN:  Timestep too small; time = 4.1e-07, timestep = 1.25e-20: trouble with node "
         "\"xana.topp\"\n"))
     write_case("parameters_offset_out_of_range", offset=offset_log(45.0))
+    write_case("parameters_missing_pedestal", weights=weight_record(lines, pedestal=[]))
+    write_case("parameters_repeated_pedestal", weights=weight_record(
+        lines, pedestal=[f"pedestal_v {PEDESTAL_V:.6g}", "pedestal_v -1e-4"]))
+    write_case("parameters_pedestal_out_of_range", weights=weight_record(lines, pedestal=["pedestal_v 0.0072"]))
 
 
 if __name__ == "__main__":
