@@ -7,10 +7,11 @@ the logic of the macro. model/baira_model.sv joins the two and brings out the
 macro's pins. The model keeps no charge and no node voltage. It holds the
 difference of the top plates as the architecture's equation gives it:
 
-    V(TOPP) - V(TOPN) = sum over k of w_k (V(BPk) - VINP) + w (VINN - VRL) + n_kTC
+    V(TOPP) - V(TOPN) = sum over k of w_k (V(BPk) - VINP) + w (VINN - VRL) + v_ped + n_kTC
 
 where w_k is the measured step of V(TOPP) - V(TOPN) over a step of bottom plate
-BPk, w is the sum of the ten w_k (the differential attenuation), and VINP and
+BPk, w is the sum of the ten w_k (the differential attenuation), v_ped is the
+pedestal that the opening top switches leave between the plates, and VINP and
 VINN are the pin voltages when TOP falls. V(BPk) is VREFH while HI of that group
 is high and VRL otherwise, and VREFH is VRH while COARSE is high and VRF
 otherwise. hi[9] is BP8, hi[1] is BP0 and hi[0] is the dummy BPD. The BN term is
@@ -20,8 +21,8 @@ to have the weight of the P array.
 Operation
 ---------
 
-On the falling edge of TOP the model takes VINP and VINN and one Gaussian draw
-n_kTC of variance kT/C_P + kT/C_N, with C_P and C_N the top-plate capacitances
+On the falling edge of TOP the model takes VINP and VINN, adds v_ped and one
+Gaussian draw n_kTC of variance kT/C_P + kT/C_N, with C_P and C_N the top-plate capacitances
 while sampled. On each falling CLK edge while LEN is high and PDA is low the
 latch decides
 
@@ -48,14 +49,16 @@ weight_bp8 ... weight_bp0, weight_bpd      w_k, V/V, from the extracted array wi
 top_capacitance_p_f, top_capacitance_n_f   C_P and C_N, F
 offset_v                                   v_os at the comparator input, V (the negative of the
                                            comparator bench's offset_mv, in volts)
+pedestal_v                                 v_ped, V(TOPP) - V(TOPN) that sampling leaves with
+                                           equal inputs on both arrays, at the range decision, V
 noise_v                                    n_comp, rms at the comparator input, V
 temperature_c                              temperature for kT/C, C
 vrh_v, vrf_v, vrl_v, vinn_v, vcm_v         the bench's references, V
 =========================================  ===================================================
 
 tests/cases/model_params_nominal.txt is an ideal set: w_k = 0.88 x 2^k / 512 for
-BP0 to BP8, the dummy 0.88/512, 0.75 pF on each top plate, no offset, 100 uV of
-comparator noise and 27 C.
+BP0 to BP8, the dummy 0.88/512, 0.75 pF on each top plate, no offset, no
+pedestal, 100 uV of comparator noise and 27 C.
 
 Running the model
 -----------------
@@ -191,19 +194,36 @@ Testbench                  Circuit                               Parameters
 =========================  ====================================  ====================================
 benches/model_weights.sp   baira_analog, extracted array,        weight_bp8 to weight_bpd,
                            switches, reference selector,         top_capacitance_p_f,
-                           sampler and comparator, controls      top_capacitance_n_f
-                           from bench sources
+                           sampler and comparator, TOP and SMP   top_capacitance_n_f,
+                           through the logic's buffers           pedestal_v
 benches/comparator.sp      the comparator and bias alone         offset_v = -offset_mv / 1000
 benches/preamp_noise.sp    the comparator and bias alone         noise_v = noise_uv / 10^6
 =========================  ====================================  ====================================
 
-The weights testbench drives every control of baira_analog from VDDD through
-50 Ohm with 1 ns edges, with the port table's source impedances on the
-references and inputs and the bias fed from the bench's IBIAS source. The
-latch is held in reset (LEN low), and the preamplifier is biased, so its gate
-loads the top plates as in a conversion. Both arrays sample 0.2 V with TOP and
-SMP high. TOP falls at 5 ns and SMP at 15 ns, COARSE stays high, so VREFH is
-VRH and every bottom plate steps by 0.8 V.
+The weights testbench drives TOP through sg13g2_buf_4 and SMP through
+sg13g2_buf_1, as baira_digital does, each buffer fed from a source with the
+80 ps edges of the logic's output bridges through 50 Ohm. Every other control
+of baira_analog comes from VDDD through 50 Ohm with 1 ns edges, with the port
+table's source impedances on the references and inputs and the bias fed from
+the bench's IBIAS source. The latch is held in reset (LEN low), and the
+preamplifier is biased, so its gate loads the top plates as in a conversion.
+Both arrays sample 0.2 V with TOP and SMP high. TOP falls at 10 ns and SMP
+half a cycle (41.7 ns) later, as in a conversion. COARSE stays high, so VREFH
+is VRH and every bottom plate steps by 0.8 V. The first bottom-plate edge
+comes at 100 ns, after the time of the range decision.
+
+The pedestal is the change of V(TOPP) - V(TOPN) from 0.5 ns before TOP falls
+to one cycle (83.3 ns) after it, where the converter makes its range decision,
+while every bottom plate stays at 0.2 V. The model adds it as a constant.
+Design runs of a copy of this testbench without the bottom-plate edges, over
+the ten cycles after TOP fell (not committed), showed where it comes from and
+that nothing more is needed. It comes from the opening top switches, because
+it is in place before SMP falls, and the fall of SMP changed it by 14 uV at
+most (at fast_hot). At fast_hot the difference drifted by +0.4 uV from the
+range decision to the last decision, and clocking the comparator (LEN high
+from the fall of SMP, the clock running) lowered it by 0.4 uV. Both are far
+below the fine LSB of 171 uV at the comparator, so the model has no drift term
+and the latch stays in reset here.
 
 A weight is never read from a one-sided step of its group. Such a step moves
 TOPP as far as 1.05 V, where the comparator's gate and the switch junctions
@@ -217,7 +237,11 @@ before the next edge, is w_k less the sum of the smaller weights. The dummy's
 own weight is the mean of its two lone steps (edges 0 and 2, 1.4 mV on the top
 plates), and every other weight follows from BP0 upwards. The failure notes
 One-sided weight steps read low and Weight steps read before they settled give
-the runs behind the swap and the 40 ns.
+the runs behind the swap and the 40 ns. In the first form of the testbench the
+first edge came 15 ns after SMP fell, and the first lone step of the dummy read
+0.16% below the second at typical, which left w 0.08% low. With 48 ns the two
+agree within 0.001% and the normalised weights are unchanged to 0.0001 unit
+(model bench, plain runs at the three corners, before and after).
 
 The sampled top-plate capacitance is taken before the transient, by an AC run
 at 100 kHz with TOP and SMP high, as the charge per volt of VCM. Each side is
@@ -230,10 +254,10 @@ the tail follows a common-mode step. For matched sides the differential
 variance is 2kT / (C + C_c), with C the whole capacitance of one side, the
 coupling C_c included, and the attenuation is w = C_A / (C + C_c),
 with C_A the P array's own capacitance. With C_A = 5332.9 fF (Capacitor arrays
-and switches, Extracted figures) and w = 0.8780, C + C_c is 6.074 pF at typical, 8.7% above the 5.586 pF
-that the model takes (8.4% at slow_cold and 8.8% at fast_hot). The model's
-kT/C term is therefore about 4% high in rms, 43.9 against 42.1 uV at typical,
-which errs on the safe side.
+and switches, Extracted figures) and w = 0.8787, C + C_c is 6.069 pF at
+typical, 8.7% above the 5.586 pF that the model takes (8.4% at slow_cold and
+8.7% at fast_hot). The model's kT/C term is therefore about 4% high in rms,
+43.8 against 42.1 uV at typical, which errs on the safe side.
 
 The comparator and noise testbenches run as they are. The comparator's INP is
 TOPN, so its trip point in INP - INN is the negative of the model's v_os.
@@ -294,7 +318,7 @@ Parameter                                   typical   slow_cold  fast_hot
 ==========================================  ========  =========  ========
 BP8, 512 w_k / w, units                     255.996   255.997    255.992
 BP7                                         127.992   127.993    127.993
-BP6                                         63.954    63.958     63.950
+BP6                                         63.955    63.958     63.950
 BP5                                         31.979    31.981     31.978
 BP4                                         16.032    16.029     16.035
 BP3                                         8.023     8.021      8.026
@@ -302,9 +326,10 @@ BP2                                         4.011     4.010      4.013
 BP1                                         2.006     2.005      2.007
 BP0                                         1.003     1.003      1.003
 BPD                                         1.003     1.003      1.003
-Attenuation w, sum of w_k                   0.8780    0.8846     0.8730
+Attenuation w, sum of w_k                   0.8787    0.8849     0.8736
 Top-plate capacitance, each side, pF        5.586     6.075      5.097
 Comparator offset v_os, uV                  +6.8      +6.8       +6.8
+Pedestal v_ped, uV                          +143.9    +71.7      +299.2
 Comparator noise n_comp, uV rms             73.60     63.61      95.86
 ==========================================  ========  =========  ========
 
@@ -313,6 +338,9 @@ testbench (Capacitor arrays and switches, Extracted figures) to 0.001 unit at
 typical, so the switches and the
 comparator's gate change the ratios by less than the measurement resolves.
 v_os is the comparator bench's fine pass, which reads its trip in 50 uV steps.
+The pedestal is 163.7 uV (0.84 fine LSB) at the input at typical, 81.0 uV
+(0.41 LSB) at slow_cold and 342.5 uV (1.75 LSB) at fast_hot, far above the
+comparator's own trip without mismatch.
 
 ==========================  ================  ================  ================
 Figure                      typical           slow_cold         fast_hot
@@ -351,9 +379,9 @@ the coarse range, in both the transistors and the model.
 =========  ===========  ===========  ===========
 Input, mV  typical      slow_cold    fast_hot
 =========  ===========  ===========  ===========
-50.098     255 / 256    256 / 256    254 / 256
-19.629     99 / 100     100 / 100    99 / 100
-96.000     490 / 491    491 / 491    490 / 491
+50.098     255 / 255    256 / 256    254 / 254
+19.629     99 / 99      100 / 100    99 / 98
+96.000     490 / 490    491 / 491    490 / 489
 104.000    532 / 532    532 / 532    532 / 532
 200.800    1028 / 1028  1028 / 1028  1028 / 1028
 400.800    2052 / 2052  2052 / 2052  2052 / 2052
@@ -361,17 +389,14 @@ Input, mV  typical      slow_cold    fast_hot
 761.700    3900 / 3900  3900 / 3900  3900 / 3900
 =========  ===========  ===========  ===========
 
-code_difference_lsb is 1 at typical, 0 at slow_cold and 2 at fast_hot, against
-the limit of 1, so model_agreement is missed at fast_hot. Every range flag
-agreed. The coarse codes agree at every corner. In the fine range the
-transistors read low because the converter holds an offset that the model
-lacks. In a design run of the weights testbench with one more measure (not
-committed), V(TOPP) - V(TOPN) moved by +207 uV at typical, +97 uV at
-slow_cold and +378 uV at fast_hot between the sampled state and the first
-step, after TOP and SMP fell at zero input, while the comparator's own trip is
-7 uV. The failure note Model and transistors two codes apart at fast_hot has
-the details. The runs took 507 s (typical), 495 s (slow_cold) and
-515 s (fast_hot) of CPU, of which about 40 s are the parameter decks.
+code_difference_lsb is 0 at typical, 0 at slow_cold and 1 at fast_hot, against
+the limit of 1, so model_agreement is met at every corner. Every range flag
+agreed, and the coarse codes agree at every corner. Without the pedestal the
+model read up to one fine code high at typical and two at fast_hot. The
+failure note Model and transistors two codes apart at fast_hot records the
+attempts and the margin that is left at fast_hot. The runs
+took 537 s (typical), 507 s (slow_cold) and 534 s (fast_hot) of CPU, three
+beside each other, of which about 45 s are the parameter decks.
 
 With the planted fault the model bench gave:
 

@@ -11,29 +11,73 @@ the two agreed.
 Cause
 -----
 
-The model's only offset is the comparator's static trip, 7 uV at every corner.
-The converter holds more. A design run of the mid-fine conversion at fast_hot
-(the offset testbench's body through the agreement run's header and cells)
-read V(TOPP) - V(TOPN) = +212 uV before the first fine trial, where the model
-puts -86 uV, so DEC rejected BP8. A design run of the weights testbench, with
-both arrays sampling 0.2 V, read V(TOPP) - V(TOPN) moving by +207 uV at
+The model's only offset was the comparator's static trip, 7 uV at every
+corner. The converter holds more. A design run of the mid-fine conversion at
+fast_hot (the offset testbench's body through the agreement run's header and
+cells) read V(TOPP) - V(TOPN) = +212 uV before the first fine trial, where the
+model puts -86 uV, so DEC rejected BP8. A design run of the weights testbench,
+with both arrays sampling 0.2 V, read V(TOPP) - V(TOPN) moving by +207 uV at
 typical, +97 uV at slow_cold and +378 uV at fast_hot between the sampled state
-and 15 ns after TOP and SMP fell. Divided by the attenuation this is 1.2, 0.6
-and 2.2 fine LSB at the input. The figure of that testbench does not match the
-converter exactly, because its controls come through 50 Ohm with 1 ns edges
-and not through the logic's buffers at the converter's timing, and the
-transistors' codes at 19.629 and 96.000 mV at fast_hot point to about 1 to
-2 LSB. Both design runs added measures to a copy of their testbench, and the
-copies are not committed. With those sampling figures taken off v_os in a copy
-of each corner's parameter file, the noiseless model converted the three fine
-inputs to 255, 99 and 490 at typical (the transistors' words), 254, 98 and 489
-at fast_hot and 255, 100 and 491 at slow_cold, so no word would differ by more
-than 1.
+and 15 ns after TOP and SMP fell. That testbench drove TOP and SMP through
+50 Ohm with 1 ns edges, 10 ns apart, and not through the logic's buffers at
+the converter's timing. Both design runs added measures to a copy of their
+testbench, and the copies are not committed.
+
+The difference is left by the opening top switches. Their charge is common to
+both plates, but it does not leave them at exactly the same voltage, and what
+is left between them depends on the edge of TOP. It is in place before SMP
+falls.
 
 Fix
 ---
 
-None yet. The model needs a term for the offset that sampling leaves on the
-top plates, measured with TOP and SMP driven as the logic drives them, or its
-v_os taken from the whole converter. Both change the model and its parameter
-file, and model_agreement stays missed at fast_hot until then.
+The model gained the parameter pedestal_v, the difference that sampling leaves
+on the top plates with equal inputs on both arrays, added to the sampled term
+of V(TOPP) - V(TOPN). Attempts are listed in order. Each was judged by the
+agreement bench at the three corners (``signoff sim signoff/baira.toml
+agreement --samples 0``, extracted array).
+
+Attempt 1
+~~~~~~~~~
+
+The weights testbench was changed to drive TOP through sg13g2_buf_4 and SMP
+through sg13g2_buf_1, as baira_digital does, each fed from a source with 80 ps
+edges through 50 Ohm. TOP falls at 10 ns and SMP half a cycle (41.7 ns) later.
+The pedestal is read as the change of V(TOPP) - V(TOPN) from 0.5 ns before TOP
+falls to one cycle (83.3 ns) after it, the time of the range decision. Every
+bottom plate stays at 0.2 V until then, and the latch is held in reset. The
+weight steps start at 100 ns.
+
+The pedestal read +143.9 uV at typical, +71.7 uV at slow_cold and +299.2 uV at
+fast_hot. code_difference_lsb was 0 at typical, 0 at slow_cold and 1 at
+fast_hot, so model_agreement is met at every corner. Words (transistors /
+model):
+
+=========  ===========  ===========  ===========
+Input, mV  typical      slow_cold    fast_hot
+=========  ===========  ===========  ===========
+50.098     255 / 255    256 / 256    254 / 254
+19.629     99 / 99      100 / 100    99 / 98
+96.000     490 / 490    491 / 491    490 / 489
+104.000    532 / 532    532 / 532    532 / 532
+200.800    1028 / 1028  1028 / 1028  1028 / 1028
+400.800    2052 / 2052  2052 / 2052  2052 / 2052
+586.700    3004 / 3004  3004 / 3004  3004 / 3004
+761.700    3900 / 3900  3900 / 3900  3900 / 3900
+=========  ===========  ===========  ===========
+
+The model's equation, evaluated on the parameter files of these runs (a
+calculation that is not committed), gives every fine word of the transistors
+for a pedestal from 104 to 264 uV at typical, from -69 to 94 uV at slow_cold
+and from 262.5 to 273 uV at fast_hot. The measured pedestal lies inside the
+first two. At fast_hot it is 26 uV (0.15 fine LSB) above the narrow window,
+which is why two words there are still a code apart.
+
+Two candidates for a further attempt were checked in design runs of a copy of
+the weights testbench at fast_hot without the weight steps, over the ten
+cycles after TOP fell (not committed). With the comparator clocked (LEN high
+from the fall of SMP and the clock running) the pedestal at the range decision
+read 0.4 uV lower than with the latch held in reset, so latch kickback adds
+nothing that matters. From the range decision to the last decision, nine
+cycles later, it drifted by +0.4 uV, against a fine LSB of 171 uV at the
+comparator, so the model takes no drift term.
