@@ -345,32 +345,43 @@ comparator's own trip without mismatch.
 ==========================  ================  ================  ================
 Figure                      typical           slow_cold         fast_hot
 ==========================  ================  ================  ================
-DNL, plain run, LSB         -0.200 to +0.291  -0.196 to +0.291  -0.246 to +0.311
-DNL, 8 samples, LSB         -0.304 to +0.279  -0.298 to +0.247  -0.278 to +0.256
-INL, plain run, LSB         -0.276 to +0.138  -0.261 to +0.130  -0.258 to +0.156
-INL, 8 samples, LSB         -0.264 to +0.263  -0.245 to +0.233  -0.247 to +0.296
+DNL, plain run, LSB         -0.211 to +0.166  -0.197 to +0.178  -0.208 to +0.252
+DNL, 8 samples, LSB         -0.265 to +0.223  -0.309 to +0.243  -0.288 to +0.252
+INL, plain run, LSB         -0.164 to +0.160  -0.201 to +0.145  -0.130 to +0.230
+INL, 8 samples, LSB         -0.316 to +0.246  -0.345 to +0.239  -0.268 to +0.277
 Missing codes               0                 0                 0
 Quantization, uV rms        56.4              56.4              56.4
-kT/C at the input, uV rms   43.9              39.8              50.5
-Comparator at the input     83.8              71.9              109.8
-noise_uv                    110.14            99.68             133.35
-dr_db                       77.22             78.09             75.56
+kT/C at the input, uV rms   43.8              39.8              50.4
+Comparator at the input     83.8              71.9              109.7
+noise_uv                    110.07            99.66             133.27
+dr_db                       77.23             78.09             75.57
 ==========================  ================  ================  ================
 
 The DNL and INL are the worst of both ranges, and the fine range sets them.
 Their spread is the counting error of about 100 hits a code (see Results
 above), which is larger than the array's own DNL of about 0.1 LSB at BP5 and
 BP6. The plain runs share the sines' seeds 1 and 2 at every corner, so their
-DNL looks alike. Over the 8 samples noise_uv stayed within 109.86 to 110.67 (typical),
-99.48 to 100.10 (slow_cold) and 132.86 to 134.11 uV (fast_hot), and dr_db
-within 0.05 dB of the plain run. dynamic_range and its stretch are met at
-every corner, with fast_hot the worst at 75.56 dB.
+DNL looks alike. Over the 8 samples noise_uv stayed within 109.76 to 110.55
+(typical), 99.39 to 100.04 (slow_cold) and 132.74 to 133.98 uV (fast_hot), and
+dr_db within 0.05 dB of the plain run. dynamic_range and its stretch are met
+at every corner, with fast_hot the worst at 75.57 dB. The pedestal of the
+samples lay within 107 to 191 uV (typical), 41 to 115 uV (slow_cold) and 251
+to 355 uV (fast_hot).
 
-A model-bench run took 58 to 68 s of CPU: 13 to 20 s for the weights
-testbench, 14 to 22 s for the comparator, 4 to 6 s for the noise testbench and
-21 to 27 s for the two sines and the script. The spread comes from other runs
-sharing the machine, and one run with four others beside it took 75 s. The
-27 runs of a sign-off therefore take about 26 to 31 CPU minutes.
+These figures replace those of the model without the pedestal. The pedestal
+moves every code of a sine alike, so it leaves the DNL and INL as they were,
+and their changes are the counting error of other hits. w rose by 0.08% with
+the later first edge of the weights testbench, which lowered noise_uv by
+0.07 uV at typical.
+
+A model-bench run alone on the machine took 65.3 s of CPU at typical: 18.7 s
+for the weights testbench, 16.4 s for the comparator, 4.9 s for the noise
+testbench and 25.4 s for the two sines and the script. The weights testbench
+alone took 16 to 18 s in two design runs at typical and its earlier form 13
+to 21 s under the same conditions, so the longer transient (820 against
+750 ns) costs less than the spread of the machine. With three or four runs
+beside each other a run took 61 to 83 s, and the 27 runs of a sign-off (the
+plain runs and 8 samples at each corner) took 31.5 CPU minutes.
 
 The agreement bench, plain run at each corner, gives these words (transistors /
 model). The first three inputs are converted in the fine range and the others in
@@ -405,7 +416,7 @@ Figure                                      typical   slow_cold  fast_hot
 ==========================================  ========  =========  ========
 Preamplifier bandwidth, MHz                 124.7     117.7      133.5
 Comparator noise at its input, uV rms       123.36    109.80     155.16
-noise_uv                                    157.49    141.99     193.02
+noise_uv                                    157.51    141.99     193.03
 dr_db                                       74.12     75.02      72.35
 ==========================================  ========  =========  ========
 
