@@ -37,7 +37,7 @@ pending list of the sign-off.
    * - Model agreement fails on noise alone near a transition
      - serious
      - The agreement compares the model with its noise and kT/C off
-     - pending: agreement bench
+     - agreement bench (model_agreement) at the three corners
    * - Offset budget: a pair of 10 um2 devices alone gives 1.93 mV sigma at the
        input
      - serious
@@ -174,3 +174,12 @@ findings. The last three rows are repairs found in the landed work itself.
        dummy, so the top plates move only by the difference
      - the model's weights agree with the array's own weight deck within
        0.001 unit at typical
+   * - The model's only offset was the comparator's trip (7 uV), while
+       sampling leaves V(TOPP) - V(TOPN) at +144 to +299 uV, so the
+       transistors' fine words read one or two codes below the model's
+       (2 LSB at fast_hot against the 1 LSB agreement limit)
+     - serious
+     - The weights deck drives TOP and SMP through the logic's buffers at the
+       converter's timing and measures the pedestal at the range decision,
+       and the model adds it to the sampled term
+     - model_agreement at the three corners (0, 0 and 1 LSB)

@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from run_model import RecordError, load_record  # noqa: E402
+from run_model import ModelError, RecordError, load_record  # noqa: E402
+from run_model import read_params as read_param_file  # noqa: E402
 
 FINE_LSB_UV = 800e3 / 4096
 COARSE_LSB_UV = 800e3 / 512
@@ -35,17 +36,10 @@ class DensityError(ValueError):
 
 
 def read_params(path):
-    params = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        try:
-            if len(fields) != 2:
-                raise ValueError
-            params[fields[0]] = float(fields[1])
-        except ValueError:
-            raise DensityError(f"{path}:{number}: unreadable line {line!r}") from None
+    try:
+        params = read_param_file(path)
+    except ModelError as error:
+        raise DensityError(str(error)) from None
     missing = [name for name in REQUIRED_PARAMS if name not in params]
     if missing:
         raise DensityError(f"{path} lacks {', '.join(missing)}")
@@ -127,29 +121,23 @@ def judge(codes, transitions, counts, range_flag):
     return rows, lsb
 
 
-def fine_range(header, conversions, path):
-    check_hits(header, FINE_LSB_UV, path)
+def judged_range(header, conversions, path, coarse):
+    """Fine codes 1 to 511 end at the range flag, coarse codes 64 to 510 at coarse 511."""
+    name, lsb_uv, codes, overdrive = (("coarse", COARSE_LSB_UV, COARSE_CODES, (1, 511)) if coarse
+                                      else ("fine", FINE_LSB_UV, FINE_CODES, (0, 0)))
+    check_hits(header, lsb_uv, path)
     centre, amplitude, total = sine_of(header, path)
     counts, level = levels(conversions, centre, amplitude, total)
-    if not counts.get((0, 0)) or not any(key[0] == 1 for key in counts):
-        raise DensityError(f"{path}: the sine does not overdrive both ends of the fine range")
-    transitions = [level((0, code)) for code in FINE_CODES] + [level((1, 0))]
-    return judge(list(FINE_CODES), transitions, counts, 0)
-
-
-def coarse_range(header, conversions, path):
-    check_hits(header, COARSE_LSB_UV, path)
-    centre, amplitude, total = sine_of(header, path)
-    counts, level = levels(conversions, centre, amplitude, total)
-    if not counts.get((1, 511)) or not any(key[0] == 0 for key in counts):
-        raise DensityError(f"{path}: the sine does not overdrive both ends of the coarse range")
-    transitions = [level((1, code)) for code in COARSE_CODES] + [level((1, 511))]
-    return judge(list(COARSE_CODES), transitions, counts, 1)
+    if not counts.get(overdrive) or not any(key[0] != int(coarse) for key in counts):
+        raise DensityError(f"{path}: the sine does not overdrive both ends of the {name} range")
+    top = (1, 511) if coarse else (1, 0)
+    transitions = [level((int(coarse), code)) for code in codes] + [level(top)]
+    return judge(list(codes), transitions, counts, int(coarse))
 
 
 def density(fine_path, whole_path):
-    fine_rows, fine_lsb = fine_range(*load_record(fine_path), fine_path)
-    coarse_rows, coarse_lsb = coarse_range(*load_record(whole_path), whole_path)
+    fine_rows, fine_lsb = judged_range(*load_record(fine_path), fine_path, coarse=False)
+    coarse_rows, coarse_lsb = judged_range(*load_record(whole_path), whole_path, coarse=True)
     return fine_rows, coarse_rows, fine_lsb, coarse_lsb
 
 

@@ -147,7 +147,7 @@ def read_params(path):
         try:
             params[fields[0]] = float(fields[1])
         except ValueError:
-            raise ModelError(f"{path}:{number}: {fields[1]!r} is not a number") from None
+            raise ModelError(f"{path}:{number}: unreadable value {fields[1]!r}") from None
     return params
 
 
