@@ -215,15 +215,16 @@ comes at 100 ns, after the time of the range decision.
 The pedestal is the change of V(TOPP) - V(TOPN) from 0.5 ns before TOP falls
 to one cycle (83.3 ns) after it, where the converter makes its range decision,
 while every bottom plate stays at 0.2 V. The model adds it as a constant.
-Design runs of a copy of this testbench without the bottom-plate edges, over
-the ten cycles after TOP fell (not committed), showed where it comes from and
-that nothing more is needed. It comes from the opening top switches, because
-it is in place before SMP falls, and the fall of SMP changed it by 14 uV at
-most (at fast_hot). At fast_hot the difference drifted by +0.4 uV from the
-range decision to the last decision, and clocking the comparator (LEN high
-from the fall of SMP, the clock running) lowered it by 0.4 uV. Both are far
-below the fine LSB of 171 uV at the comparator, so the model has no drift term
-and the latch stays in reset here.
+The design deck pedestal_drift of the design configuration
+(benches/pedestal_drift.sp) holds the same controls without the bottom-plate
+edges and reads the difference over the ten cycles after TOP falls. At
+fast_hot it read +315.7 uV just before SMP fell, +301.3 uV at the range
+decision and +301.6 uV at the last decision, so the pedestal comes from the
+opening top switches and drifts by 0.37 uV over a conversion. With the latch
+clocked from the fall of SMP (``--at clocked=1``) it read 0.39 uV lower at the
+range decision. Both are far below the fine LSB of 171 uV at the comparator,
+so the model has no drift term and the latch stays in reset here
+(``make design DECK=pedestal_drift CORNER=fast_hot``).
 
 A weight is never read from a one-sided step of its group. Such a step moves
 TOPP as far as 1.05 V, where the comparator's gate and the switch junctions

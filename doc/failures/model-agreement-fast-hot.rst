@@ -73,11 +73,12 @@ and from 262.5 to 273 uV at fast_hot. The measured pedestal lies inside the
 first two. At fast_hot it is 26 uV (0.15 fine LSB) above the narrow window,
 which is why two words there are still a code apart.
 
-Two candidates for a further attempt were checked in design runs of a copy of
-the weights testbench at fast_hot without the weight steps, over the ten
-cycles after TOP fell (not committed). With the comparator clocked (LEN high
-from the fall of SMP and the clock running) the pedestal at the range decision
-read 0.4 uV lower than with the latch held in reset, so latch kickback adds
-nothing that matters. From the range decision to the last decision, nine
-cycles later, it drifted by +0.4 uV, against a fine LSB of 171 uV at the
-comparator, so the model takes no drift term.
+Two candidates for a further attempt were checked at fast_hot with the design
+deck pedestal_drift of the design configuration, which holds the weights
+testbench's controls without the weight steps and reads the difference over
+the ten cycles after TOP falls. With the comparator clocked (``--at
+clocked=1``, LEN high from the fall of SMP and the clock running) the pedestal
+at the range decision read 0.39 uV lower than with the latch held in reset, so
+latch kickback adds nothing that matters. From the range decision to the last
+decision, nine cycles later, it drifted by +0.37 uV, against a fine LSB of
+171 uV at the comparator, so the model takes no drift term.
