@@ -160,11 +160,11 @@ findings. The last three rows are repairs found in the landed work itself.
        dr_db only falls to 72.35 dB there, so dynamic_range (70 dB) can't
        catch it
      - minor
-     - None for the binding row, because the design is not made weaker to
-       catch a fault. A second entry aims the same patch at
-       dynamic_range_stretch (74 dB), which it fails, and the entry on
-       dynamic_range stays in the pending list as a miss
-     - both [[fault]] entries of the preamplifier patch in the sign-off run
+     - None, because the design is not made weaker to catch a fault. The
+       entry stays in the pending list as a miss with its figures. The fault
+       does move dr_db below the 74 dB stretch line, which ``make
+       model-fault`` shows, but a fault run does not judge a stretch row
+     - the [[fault]] entry of the preamplifier patch in the sign-off run
    * - Weights read from one-sided 0.8 V steps came out about 2% low for the
        128 units below BP7, because TOPP swings to 1.05 V, where the
        comparator's gate and the switch junctions load it otherwise than near

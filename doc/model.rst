@@ -298,10 +298,9 @@ Planted fault
 tests/faults/preamp_band_limit_left_out.patch deletes the band-limiting
 capacitors XBANDP and XBANDN from baira_preamp. The preamplifier's noise
 bandwidth is then set by its loads and the latch's input alone, and the
-comparator's .noise estimate rises. Two [[fault]] entries aim it at
-dynamic_range and at dynamic_range_stretch. ``make model-fault`` runs the
-model bench at the three corners in a patched copy of the committed tree under
-build/fault.
+comparator's .noise estimate rises. Its [[fault]] entry aims it at
+dynamic_range. ``make model-fault`` runs the model bench at the three corners
+in a patched copy of the committed tree under build/fault.
 
 Results at the corners
 ----------------------
@@ -422,6 +421,10 @@ dr_db                                       74.12     75.02      72.35
 ==========================================  ========  =========  ========
 
 dynamic_range (70 dB) and fine_noise (253 uV) are still met, so the entry
-aimed at dynamic_range is not caught. The stretch row (74 dB) is missed at
-fast_hot, and the entry aimed at dynamic_range_stretch is the one that catches
-the fault.
+aimed at dynamic_range is not caught, and it stands in the pending list as a
+miss. The fault does move the model's figure: dr_db falls by 3.2 dB at
+fast_hot, below the 74 dB stretch line. A second entry aimed at
+dynamic_range_stretch was tried in one sign-off run, and it judged nothing,
+because a fault run judges only its own row and a stretch row gates nothing
+(the failure note A fault aimed at a stretch row). The same figures came from
+that sign-off run's rerun of dynamic_range.
