@@ -94,12 +94,15 @@ logic-bench:
 flow:
 	$(PYTHON) flow/run.py --work $(BUILD)/flow
 
-# datasheet curves from the model bench's typical run under RUN and the wake-up design deck
+# datasheet results table and curves from the sign-off run under RUN, and the wake-up design deck
 RUN       ?= $(BUILD)/signoff/baira
 MODEL_RUN := $(RUN)/spec/model/typical
 WAKE_RUN  := $(BUILD)/design/wake_waveform-typical
 
+RUN_NAME  ?= signoff run signoff/baira.toml under $(RUN)
+
 plots: venv rtl gds
+	$(PYTHON) doc/results_table.py $(RUN)/spec/table.md doc/datasheet_results.inc --run "$(RUN_NAME)"
 	$(VENV)/bin/python doc/plot_curves.py linearity $(MODEL_RUN)/code_density.csv \
 		doc/baira_linearity.png --title "model bench, typical, 100,000 conversions a range"
 	$(VENV)/bin/python doc/plot_curves.py transfer $(MODEL_RUN)/model_params.txt \

@@ -1,0 +1,239 @@
+BAIRA 12-bit SAR ADC macro
+==========================
+
+BAIRA is a pseudo-12-bit charge-redistribution SAR ADC hard macro on IHP
+SG13G2 for the column-shared readout of a capsule-endoscope image sensor. It
+converts a 0 to 0.8 V column signal at 1 MS/s from a 12 MHz clock. One
+comparison against FS/8 picks the range, and a 9-bit search then resolves
+either the whole scale in 1.5625 mV steps (coarse) or its bottom eighth in
+195.3 uV steps (fine). The fine step is one 12-bit LSB, so a fine result is
+the word {000, B} and a coarse result is {B, 100}, the middle of its eight
+12-bit codes. This gives 70 dB of dynamic range from a 9-bit array.
+
+The range decision and the search use the same comparator, the same top
+plates and the same reference VRF. A static offset therefore moves the FS/8
+threshold and every code together, and codes stay consistent across the range
+boundary. A power-down pin stops every static current, and the first
+conversion after release ends within 2 us.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 24 46
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDDA
+     - supply
+     - 1.08 to 1.32 V
+     - bias, comparator, latch clock gate and every analog switch driver
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - SAR logic and its boundary cells
+   * - VSS
+     - ground
+     - 0 V
+     -
+   * - VINP
+     - analog in
+     - 0.2 to 1.0 V
+     - column signal, sampled on the bottom plates of the P array
+   * - VINN
+     - analog in
+     - 0.2 V
+     - column reference, sampled on the bottom plates of the N array
+   * - VRH, VRF, VRL
+     - reference
+     - 1.0, 0.3, 0.2 V
+     - coarse and fine high references over the shared low reference
+   * - VCM
+     - reference
+     - 0.7 V
+     - top-plate sampling level
+   * - IBIAS
+     - bias in
+     - 5 uA into the pin
+     - comparator bias, opened in power-down
+   * - CLK
+     - digital in
+     - 12 MHz, 50% duty
+     - conversion clock, 12 cycles a conversion
+   * - PD
+     - digital in
+     - VDDD levels
+     - 1 puts the macro in power-down and clears the logic
+   * - DATA[11:0]
+     - digital out
+     - VDDD levels
+     - last converted word
+   * - RANGE
+     - digital out
+     - VDDD levels
+     - 1 when the last word is a coarse result
+   * - VALID
+     - digital out
+     - VDDD levels
+     - one-cycle pulse when DATA and RANGE are updated
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Min
+     - Typical
+     - Max
+   * - VDDA, VDDD
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 85 C
+   * - Signal, VINP - VINN
+     - 0 V
+     -
+     - 0.8 V
+   * - Clock
+     -
+     - 12 MHz
+     -
+   * - IBIAS
+     -
+     - 5 uA
+     -
+   * - Source resistance of VINP and VINN
+     -
+     - 1 kOhm
+     -
+   * - Source resistance of VRH, VRF, VRL and VCM
+     -
+     - 100 Ohm
+     -
+   * - Load on each digital output
+     -
+     - 10 fF
+     -
+
+Inputs beyond 0 to 0.8 V clip to codes 0 and 4092. The figures below were
+taken with these source impedances and loads.
+
+Timing
+------
+
+A conversion takes 12 cycles of the 12 MHz clock. The input is sampled for two
+cycles, the range is decided in the third, and one bit is resolved in each of
+the nine that follow. The top plates are released on the falling edge of
+cycle 1, and the bottom plates leave the inputs on the next rising edge, so the
+injected charge does not depend on the signal. The latch evaluates on falling
+edges. DATA and RANGE change after cycle 11, when VALID is high for one cycle
+while the next sampling starts.
+
+::
+
+    cycle   0       1       2       3       4            11      0
+    CLK     /~~~\___/~~~\___/~~~\___/~~~\___/~~~\___ ... /~~~\___/~~~\___
+    SMP     ~~~~~~~~~~~~~~~~\____________________________________/~~~~~~~
+    TOP     ~~~~~~~~~~~~\________________________________________/~~~~~~~
+    LEN     ________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_______
+    latch                       rng     b8      b7           b0
+    VALID   _____________________________________________________/~~~~~~\
+    DATA    =====================================================X= new =
+
+With PD high every register is cleared, DATA, RANGE and VALID are low, the top
+plates are held at VCM, every bottom plate sits at VRL, IBIAS is opened and the
+latch is held in reset. PD is asynchronous. When it falls the bias wakes at
+once, the logic leaves reset through a two-flop synchroniser, and the first
+conversion starts. Its VALID rises about 14 cycles (1.17 us) after PD falls.
+
+Power-down and wake-up
+----------------------
+
+In power-down the analog supply draws only leakage, because the bias pin is
+opened and the mirror gates are pulled to VSS, so the bench's bias source
+stops as well. After PD falls, the bias settles to 2% within 173 ns at every
+corner (bias_wake design deck), ahead of the range decision, which comes
+290 ns or more after release. The first conversion after release is judged
+with the others by the convert bench, so no word needs to be discarded.
+
+.. figure:: baira_wake.png
+
+   PD, VALID, the cycle mean of the VDDA current, the bias node and both top
+   plates around a release at 0.5 us (design deck wake_waveform of the design
+   configuration, typical, extracted array).
+
+Results
+-------
+
+Every row of the specification is met at every corner it names. The table
+comes from the clean-clone CI run of the sign-off configuration. The corners
+are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and
+fast_hot (ff, 1.32 V, 85 C, bcs passives), and the offset and model rows add
+16 and 8 mismatch samples at each corner. Error rows are in 12-bit LSB
+(195.3 uV), the model's DNL, INL and agreement rows in LSB of the selected
+range. The sign-off labels its figures "on the schematic" because cells other
+than the array have no layout, while every converter figure comes from the
+whole converter with the extracted array and the logic under co-simulation.
+The model takes its weights, pedestal, offset and noise from decks on the same
+circuit at the same corner and sample. doc/results_table.py writes the table from the spec table
+that the run leaves (spec/table.md), and ``make plots RUN=...`` draws the
+curves below from the same run.
+
+.. include:: datasheet_results.inc
+
+The offset spans -1.37 to 1.76 mV at typical, -1.17 to 1.56 mV at slow_cold
+and -1.95 to 2.93 mV at fast_hot. The total fine-range noise at the input is
+110.1, 99.7 and 133.3 uV at the three corners, so the dynamic range is 77.2,
+78.1 and 75.6 dB. The comparator's part of it is a .noise estimate of the
+preamplifier and the latch at its evaluation point, because ngspice has no
+periodic noise analysis. The power is 50.4 uW at 1.2 V and 1 MS/s, and the
+analog supply draws 0.159 uA in power-down at fast_hot.
+
+Linearity
+---------
+
+.. figure:: baira_linearity.png
+
+   DNL and INL of both ranges, in LSB of the range, from the code density of
+   100,000 conversions of a sine in each range (model bench, typical, plain
+   run of the clean-clone CI run, parameters from the extracted array).
+
+The model drives a sine of -12 to 112 mV over the fine range and one of -10 to
+810 mV over the whole range, with the comparator's noise and kT/C on. Fine
+codes 1 to 511 and coarse codes 64 to 510 are judged. Over the plain runs and
+8 mismatch samples at each corner the DNL lies within -0.31 to +0.25 LSB and
+the INL within -0.34 to +0.28 LSB, and no code is missing. The spread is set by
+counting about 100 hits a code, because the array's own DNL is about 0.1 LSB
+at its largest.
+
+.. figure:: baira_transfer.png
+
+   Transfer across the range boundary on the model with its noise off, with
+   the typical parameters of the same run.
+
+Below FS/8 the word counts fine LSB. Above it each coarse code is the middle of
+its eight 12-bit codes. The range decision and the fine search share the
+comparator, the top plates and VRF, so the sampling pedestal and the
+comparator's offset (0.16 mV at the input at typical) move the boundary and
+the fine codes together, and no code is lost or repeated across it.
+
+Layout
+------
+
+Only the capacitor array is drawn. It covers 24,961 um2 with its ring of dummy
+units, passes the kit's DRC with no error and matches its schematic in LVS.
+Every other cell is simulated from its schematic with estimated wire loads.
+
+.. figure:: baira_cdac.png
+
+   The common-centroid array of both 9-bit arrays and its dummy ring
+   (layout/baira_cdac.py, drawn by ``make picture``).

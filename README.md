@@ -44,15 +44,18 @@ A fine result is the word {000, B} and a coarse result {B, 100}.
 
 ## Results
 
-Figures from one `.ci/run` on a clean clone, whose `signoff run
-signoff/baira.toml` ended SIGNOFF OPEN and `signoff run signoff/cdac.toml`
-SIGNOFF PASS. Every converter figure comes from the whole converter with the
-extracted array: baira_cdac is built from layout/baira_cdac.py and extracted by
-the sign-off, while every other cell is simulated from its schematic (none of
-them is drawn yet) and the logic runs by co-simulation. The sign-off's own
-table labels these figures as schematic, because cells other than the array
-have no layout. The comparator figure comes from the comparator alone, on its
-schematic. The model does not exist yet.
+Figures from one `.ci/run` on a clean clone. Every row of the specification
+is met at every corner it names, `signoff run signoff/cdac.toml` ended SIGNOFF
+PASS, and `signoff run signoff/baira.toml` ended SIGNOFF OPEN, with only the
+planted preamplifier fault open (see below). Every converter figure comes from
+the whole converter with the extracted array: baira_cdac is built from
+layout/baira_cdac.py and extracted by the sign-off, while every other cell is
+simulated from its schematic (none of them is drawn yet) and the logic runs by
+co-simulation. The sign-off's own table labels these figures as schematic,
+because cells other than the array have no layout. The comparator figure comes
+from the comparator alone, on its schematic. The model's figures come from the
+real-number model with parameters from decks on the same circuit (extracted
+array) at the same corner and sample.
 
 | Row | Limit | Worst figure | Corner | Margin | Run |
 |---|---|---|---|---|---|
@@ -65,15 +68,40 @@ schematic. The model does not exist yet.
 | offset | +/-8 mV | 2.93 mV | fast_hot, sample 11 | 5.07 mV | offset, 16 samples at each corner, extracted array |
 | powerdown_current | 2 uA | 0.159 uA | fast_hot | 1.84 uA | powerdown, extracted array |
 | comparator_offset_sigma (stretch) | 2 mV | 1.01 mV sigma | typical | 0.99 mV | comparator, 16 samples, schematic |
+| dnl | +/-0.9 LSB | -0.309 LSB | slow_cold, sample 3 | 0.591 LSB | model, plain and 8 samples at each corner |
+| missing_codes | 0 | 0 | every run | 0 | model, plain and 8 samples at each corner |
+| inl | +/-1.5 LSB | -0.345 LSB | slow_cold, sample 2 | 1.155 LSB | model, plain and 8 samples at each corner |
+| dynamic_range | 70 dB | 75.57 dB | fast_hot | 5.57 dB | model, plain at each corner |
+| fine_noise | 253 uV | 133.3 uV | fast_hot | 119.7 uV | model, plain at each corner |
+| dynamic_range_stretch (stretch) | 74 dB | 75.57 dB | fast_hot | 1.57 dB | model, plain at each corner |
+| model_agreement | 1 LSB | 1 LSB | fast_hot | 0 | agreement, three corners, transistors with the extracted array against the model |
+| logic_bench | 0 | 0 failures | no corner | 0 | logic, model with the ideal parameter set, Icarus |
+| logic_reset | 0 | 0 unknown outputs | no corner | 0 | logic, reset test in Icarus |
+| logic_setup_slack | 0 ns | 6.255 ns | slow Liberty | 6.255 ns | flow, routed, 5% derate |
+| logic_hold_slack | 0 ns | 0.071 ns | fast Liberty | 0.071 ns | flow, routed, 5% derate |
+| logic_route_violations | 0 | 0 | | 0 | flow, routed |
+| logic_derate | 5% | 5.0% | | 0 | flow, measured on the arrival at data[0] |
 | weight_error (signoff/cdac.toml) | 0.1 unit | 0.050 unit | fast_hot | 0.050 unit | cdac_weights, three corners, extracted array |
-| model, agreement, logic and flow rows | | not built | | | listed in signoff/pending |
 
-LSB is a 12-bit LSB (195.3 uV) in the error rows. The offset spans -1.37 to
-1.76 mV at typical, -1.17 to 1.56 mV at slow_cold and -1.95 to 2.93 mV at
-fast_hot. In the same runs the planted fault that leaves the IBIAS series
-switch out of the bias was caught by powerdown_current (5.26 uA at fast_hot),
-and the planted layout fault that puts one BP8 unit on the BP7 track was caught
-by LVS of baira_cdac.
+LSB is a 12-bit LSB (195.3 uV) in the error rows and an LSB of the selected
+range in the model's rows. The offset spans -1.37 to 1.76 mV at typical,
+-1.17 to 1.56 mV at slow_cold and -1.95 to 2.93 mV at fast_hot. The total
+fine-range noise at the input is 110.1, 99.7 and 133.3 uV and the dynamic
+range 77.2, 78.1 and 75.6 dB at typical, slow_cold and fast_hot. The model
+agrees with the transistors word for word at typical and slow_cold, and at
+fast_hot two fine words differ by one code. The model carries the pedestal that
+sampling leaves between the top plates (+144, +72 and +299 uV), without which
+the words differed by two codes at fast_hot (Model page, and the failure note
+Model and transistors two codes apart at fast_hot).
+
+Planted faults, each run by the same sign-off:
+
+| Fault | Aimed at | Result |
+|---|---|---|
+| IBIAS series switch left out of baira_bias | powerdown_current | caught, 5.26 uA at fast_hot |
+| one BP8 unit on the BP7 track in the layout | LVS of baira_cdac | caught |
+| coarse words padded with 000 in the logic | logic_bench | caught, 48 failures |
+| band-limiting load left out of the preamplifier | dynamic_range | not caught, listed in signoff/pending: noise_uv rises to 193.0 uV and dr_db falls to 72.35 dB at fast_hot, which still meets 70 dB and misses only the 74 dB stretch line |
 
 The array passes the kit's DRC with no error and matches its schematic in LVS.
 It covers 24,961 um2. On the extracted array each top plate's capacitance to
@@ -85,20 +113,23 @@ spacing rules on the built GDS.
 
 The comparator's .noise estimate, preamplifier and latch together, is 73.6,
 63.6 and 95.9 uV rms at typical, slow_cold and fast_hot against the 120 uV
-budget (preamp_noise, design configuration, schematic). It is an estimate,
-because ngspice has no periodic noise analysis. Each block's shortest testbench
-was also run once at the four crossings of the design configuration (slow and
-cold with typical passives, fast and hot at 1.08 V, slow devices with bcs
-passives, fast devices with wcs passives), and every figure met its budget or
-row there. The results are in the Crossings page of doc/.
+budget (the model bench's noise deck, schematic). It is an estimate, because
+ngspice has no periodic noise analysis. Each block's shortest testbench was
+also run once at the four crossings of the design configuration (slow and cold
+with typical passives, fast and hot at 1.08 V, slow devices with bcs passives,
+fast devices with wcs passives), and every figure met its budget or row there.
+The results are in the Crossings page of doc/. The datasheet is doc/datasheet.rst.
 
 The macro has no feedback amplifier and no self-biased block, so no stability
 or start-up row applies. The wake-up is shown by wake_conversion.
 
 ## Run times
 
-CPU time of one ngspice run, one thread, on the extracted array, measured with
-`/usr/bin/time` around `signoff sim` on this machine after the driver rework.
+CPU time of one ngspice run, one thread, on the extracted array. The
+transistor benches were measured with `/usr/bin/time` around `signoff sim` on
+this machine after the driver rework. The model, agreement, logic and flow
+figures are the CPU times that the benches print in the clean-clone CI run,
+with eight runs side by side.
 
 | Bench | Simulated | CPU time |
 |---|---|---|
@@ -109,22 +140,29 @@ CPU time of one ngspice run, one thread, on the extracted array, measured with
 | offset, one sample | 1.28 us | 72 s at slow_cold, 74 s at typical, 76 s at fast_hot |
 | comparator, one sample | comparator alone | 17 s |
 | powerdown, fast_hot, and its fault rerun | 1 us | 32 s each |
+| model, one run | weights, comparator and noise decks, two sines of 100,000 conversions | 61 to 93 s, 32.4 CPU minutes for the 27 runs |
+| agreement, one corner | parameter decks and the eight-input converter run | 497 to 554 s, 26.4 CPU minutes for the three corners |
+| logic | logic bench and reset test in Icarus | under 2 s |
+| flow | ORFS flow and slow and fast timing | about 2.3 CPU minutes |
+| preamplifier fault rerun of dynamic_range | three model runs | about 3 CPU minutes |
 | signoff/cdac.toml, DRC, LVS, extraction, weights and the layout fault | | about 20 s |
 
 The transistor benches, faults included, add up to about 89 CPU minutes: 48
 offset runs (58 minutes), the three convert runs (18), convert_typical (7),
 the 16 comparator runs (5) and the two powerdown runs (1). The plan's budget
-is 100. These times were taken with eight runs side by side, so they read
-somewhat higher than the CI run's own total below. The first cut took about
-133 CPU minutes. The cut comes from making the
-sampling non-overlap once in baira_nonoverlap, which removed 230 transistors
-from the bitswitches and the sampler, and from decks that release PD at 40 ns.
-ngspice holds the truncation tolerance at 1 whenever XSPICE devices are in the
-circuit, so the default tolerance is no lever for the converter decks.
+is 100, and 30 for the model bench, 25 for the agreement and 10 for the logic
+and flow. The model bench ran 2.4 minutes and the agreement 1.4 minutes over
+their lines in the CI run, where eight runs shared the machine; a model run
+alone took 65 s. The first cut of the converter took about 133 CPU minutes.
+The cut comes from making the sampling non-overlap once in baira_nonoverlap,
+which removed 230 transistors from the bitswitches and the sampler, and from
+decks that release PD at 40 ns. ngspice holds the truncation tolerance at 1
+whenever XSPICE devices are in the circuit, so the default tolerance is no
+lever for the converter decks.
 
-The whole `.ci/run` on a clean clone took 683 s of wall time on 8 cores and
-81 CPU minutes (80.4 user and 0.5 system), which is about 41 minutes of wall
-time on 2 cores.
+The whole `.ci/run` on a clean clone took 1711 s of wall time on 8 cores and
+165 CPU minutes (163.6 user and 1.4 system), against the plan's 170, which is
+about 83 minutes of wall time on 2 cores.
 
 ## Use
 
