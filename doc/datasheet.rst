@@ -175,7 +175,8 @@ Results
 -------
 
 Every row of the specification is met at every corner it names. The table
-comes from the clean-clone CI run of the sign-off configuration. The corners
+comes from the clean-clone CI run of commit 0a663e9, the sign-off run of
+signoff/baira.toml. The corners
 are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and
 fast_hot (ff, 1.32 V, 85 C, bcs passives), and the offset and model rows add
 16 and 8 mismatch samples at each corner. Error rows are in 12-bit LSB

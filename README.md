@@ -44,7 +44,7 @@ A fine result is the word {000, B} and a coarse result {B, 100}.
 
 ## Results
 
-Figures from one `.ci/run` on a clean clone. Every row of the specification
+Figures from one `.ci/run` on a clean clone of commit 0a663e9. Every row of the specification
 is met at every corner it names, `signoff run signoff/cdac.toml` ended SIGNOFF
 PASS, and `signoff run signoff/baira.toml` ended SIGNOFF OPEN, with only the
 planted preamplifier fault open (see below). Every converter figure comes from
@@ -140,8 +140,8 @@ with eight runs side by side.
 | offset, one sample | 1.28 us | 72 s at slow_cold, 74 s at typical, 76 s at fast_hot |
 | comparator, one sample | comparator alone | 17 s |
 | powerdown, fast_hot, and its fault rerun | 1 us | 32 s each |
-| model, one run | weights, comparator and noise decks, two sines of 100,000 conversions | 61 to 93 s, 32.4 CPU minutes for the 27 runs |
-| agreement, one corner | parameter decks and the eight-input converter run | 497 to 554 s, 26.4 CPU minutes for the three corners |
+| model, one run | weights, comparator and noise decks, two sines of 100,000 conversions | 57 to 74 s, 29.4 CPU minutes for the 27 runs |
+| agreement, one corner | parameter decks and the eight-input converter run | 508 to 524 s, 25.9 CPU minutes for the three corners |
 | logic | logic bench and reset test in Icarus | under 2 s |
 | flow | ORFS flow and slow and fast timing | about 2.3 CPU minutes |
 | preamplifier fault rerun of dynamic_range | three model runs | about 3 CPU minutes |
@@ -151,18 +151,17 @@ The transistor benches, faults included, add up to about 89 CPU minutes: 48
 offset runs (58 minutes), the three convert runs (18), convert_typical (7),
 the 16 comparator runs (5) and the two powerdown runs (1). The plan's budget
 is 100, and 30 for the model bench, 25 for the agreement and 10 for the logic
-and flow. The model bench ran 2.4 minutes and the agreement 1.4 minutes over
-their lines in the CI run, where eight runs shared the machine; a model run
-alone took 65 s. The first cut of the converter took about 133 CPU minutes.
+and flow. In the CI run, where eight runs shared the machine, the agreement
+took 0.9 minutes more than its line; a model run alone took 65 s. The first cut of the converter took about 133 CPU minutes.
 The cut comes from making the sampling non-overlap once in baira_nonoverlap,
 which removed 230 transistors from the bitswitches and the sampler, and from
 decks that release PD at 40 ns. ngspice holds the truncation tolerance at 1
 whenever XSPICE devices are in the circuit, so the default tolerance is no
 lever for the converter decks.
 
-The whole `.ci/run` on a clean clone took 1711 s of wall time on 8 cores and
-165 CPU minutes (163.6 user and 1.4 system), against the plan's 170, which is
-about 83 minutes of wall time on 2 cores.
+The whole `.ci/run` on a clean clone of commit 0a663e9 took 1616 s of wall
+time on 8 cores and 160 CPU minutes (158.4 user and 1.3 system), against the
+plan's 170, which is about 80 minutes of wall time on 2 cores.
 
 ## Use
 
