@@ -58,9 +58,7 @@ def range_name(coarse):
 
 def simulate(directory):
     """Parameters, the transistor conversions and the model's; the two records' paths."""
-    found = model_parameters.measure(directory, model_parameters.corner_temperature())
-    params = directory / "model_params.txt"
-    model_parameters.write_parameters(found, params, f"corner {os.environ.get('SIGNOFF_CORNER', 'none')}")
+    _, params = model_parameters.measure_into(directory)
     model_parameters.run_deck(DECK, "convert", directory)
     transistor_record = directory / "codes.txt"
     inputs_mv = [c["input_uv"] / 1e3 for c in conversion_error.read_record(transistor_record)]

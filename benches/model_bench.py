@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,11 +61,7 @@ def main(argv=None):
 
         start = cpu_seconds()
         decks = {}
-        found = model_parameters.measure(directory, model_parameters.corner_temperature(), decks)
-        params = directory / "model_params.txt"
-        model_parameters.write_parameters(
-            found, params, f"corner {os.environ.get('SIGNOFF_CORNER', 'none')}, "
-                           f"seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
+        found, params = model_parameters.measure_into(directory, decks)
         model_start = cpu_seconds()
 
         workdir = directory / "model"

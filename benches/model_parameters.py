@@ -246,6 +246,18 @@ def corner_temperature():
     return number("environment", "SIGNOFF_TEMP", os.environ.get("SIGNOFF_TEMP", ""))
 
 
+def run_source():
+    return f"corner {os.environ.get('SIGNOFF_CORNER', 'none')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}"
+
+
+def measure_into(directory, cpu=None):
+    """Run the decks at this run's corner and write model_params.txt in DIRECTORY."""
+    found = measure(directory, corner_temperature(), cpu)
+    params = Path(directory) / "model_params.txt"
+    write_parameters(found, params, run_source())
+    return found, params
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", help="parameter file (default: model_params.txt in $SIGNOFF_DIR)")
@@ -265,8 +277,7 @@ def main(argv=None):
             directory = Path(os.environ["SIGNOFF_DIR"])
             found = measure(directory, temperature)
         out = Path(args.out) if args.out else directory / "model_params.txt"
-        source = f"corner {os.environ.get('SIGNOFF_CORNER', 'none')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}"
-        write_parameters(found, out, source)
+        write_parameters(found, out, run_source())
     except (OSError, ParameterError) as error:
         print(f"model_parameters: {error}", file=sys.stderr)
         return 1
