@@ -5,6 +5,7 @@ module baira_model (
   input  real         vinn,
   input  logic        clk,
   input  logic        pd,
+  input  logic [1:0]  range_mode,
   output logic [11:0] data,
   output logic        range_flag,
   output logic        valid
@@ -14,7 +15,7 @@ module baira_model (
   logic [9:0] hi;
 
   baira_sar sar (
-    .clk, .pd, .dec, .smp, .top, .hi, .coarse, .len, .pda,
+    .clk, .pd, .dec, .range_mode, .smp, .top, .hi, .coarse, .len, .pda,
     .data, .range_flag, .valid
   );
 

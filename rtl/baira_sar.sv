@@ -4,6 +4,7 @@ module baira_sar (
   input  logic        clk,
   input  logic        pd,
   input  logic        dec,
+  input  logic [1:0]  range_mode,
   output logic        smp,
   output logic        top,
   output logic [9:0]  hi,
@@ -17,11 +18,17 @@ module baira_sar (
 
   localparam logic [3:0] LAST_CYCLE = 4'd11;
 
+  // 448 of the 512 units on vrf put the range threshold at 7/8 of FS/8, so a
+  // range decision up to 12.5 mV low still leaves the input inside the fine range
+  localparam logic [9:0] RANGE_TRIAL = 10'b11_1000_0000;
+
   logic [1:0] release_sync;
   logic       busy;
   logic [3:0] cycle;
   logic [9:0] trial;
   logic       flag;
+  logic [1:0] mode;
+  logic       decided;
   logic       top_rise;
   logic       top_fall;
   logic [9:0] kept;
@@ -47,6 +54,10 @@ module baira_sar (
   assign kept   = dec ? hi_q : (hi_q & ~trial);
   assign result = kept[9:1];
 
+  // 01 fine only, 10 coarse only, 00 and 11 take the comparator's decision
+  assign decided = (mode == 2'b01) ? 1'b0 :
+                   (mode == 2'b10) ? 1'b1 : dec;
+
   // sequencer
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
@@ -54,6 +65,7 @@ module baira_sar (
       cycle      <= 4'd0;
       trial      <= '0;
       flag       <= 1'b0;
+      mode       <= 2'b00;
       smp_q      <= 1'b0;
       top_rise   <= 1'b1;
       hi_q       <= '0;
@@ -74,6 +86,7 @@ module baira_sar (
         trial    <= '0;
         coarse_q <= 1'b0;
         len_q    <= 1'b0;
+        mode     <= range_mode;
       end else begin
         cycle <= cycle + 4'd1;
       end
@@ -83,12 +96,12 @@ module baira_sar (
           4'd1: begin
             smp_q    <= 1'b0;
             top_rise <= 1'b0;
-            hi_q     <= '1;
+            hi_q     <= RANGE_TRIAL;
             len_q    <= 1'b1;
           end
           4'd2: begin
-            flag     <= dec;
-            coarse_q <= dec;
+            flag     <= decided;
+            coarse_q <= decided;
             hi_q     <= 10'b10_0000_0000;
             trial    <= 10'b10_0000_0000;
           end

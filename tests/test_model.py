@@ -9,15 +9,16 @@ sys.path.insert(0, str(ROOT / "model"))
 import run_model  # noqa: E402
 
 NOMINAL = ROOT / "tests" / "cases" / "model_params_nominal.txt"
-INPUTS_MV = [50.098, 19.629, 96.000, 104.000, 200.8, 400.8, 586.7, 761.7]
+INPUTS_MV = [50.098, 19.629, 96.000, 104.000, 83.496, 400.8, 91.406, 761.7]
 FINE_LSB_UV = 800e3 / 4096
 COARSE_LSB_UV = 800e3 / 512
+THRESHOLD_UV = 87.5e3
 
 
-def ideal_word(input_uv):
-    if input_uv < 100e3:
+def ideal_word(input_uv, mode="automatic"):
+    if mode == "fine" or (mode == "automatic" and input_uv < THRESHOLD_UV):
         return min(max(math.floor(input_uv / FINE_LSB_UV), 0), 511), 0
-    return 8 * min(math.floor(input_uv / COARSE_LSB_UV), 511) + 4, 1
+    return 8 * min(max(math.floor(input_uv / COARSE_LSB_UV), 0), 511) + 4, 1
 
 
 def params_with(tmp_path, **changes):
@@ -63,7 +64,7 @@ def test_pedestal_moves_fine_words(tmp_path, pedestal_v, step):
     conversions = convert(tmp_path, params_with(tmp_path, pedestal_v=pedestal_v), INPUTS_MV, "--noise", "off")
     expected = [ideal_word(1e3 * v) for v in INPUTS_MV]
     assert [(c["code"] - code, c["coarse"]) for c, (code, _) in zip(conversions, expected)] == \
-        [(step, 0)] * 3 + [(0, 1)] * 5
+        [(step, 0)] * 2 + [(0, 1)] * 2 + [(step, 0)] + [(0, 1)] * 3
 
 
 def test_pedestal_and_offset_cancel(tmp_path):
@@ -101,7 +102,7 @@ def reference_word(input_uv, weights, vrh, vrf, vrl):
         margins.append(abs(top_difference))
         return top_difference < 0
 
-    coarse = decide([1] * 10, False)
+    coarse = decide([1, 1, 1] + [0] * 7, False)
     kept = [0] * 10
     for bit in range(9):
         trial = list(kept)
@@ -125,6 +126,25 @@ def test_unequal_weights_follow_the_equation(tmp_path):
     conversions = convert(tmp_path, params, inputs_mv, "--noise", "off")
     assert [(c["code"], c["coarse"]) for c in conversions] == [word[:2] for word in expected]
     assert len({word[:2] for word in expected}) == 41
+
+
+def test_forced_modes_each_act_on_their_own_conversion(tmp_path):
+    # modes that change at every conversion, so a mode taken one conversion late
+    # moves words; 98.93 mV fine only is 506 and 10.16 mV coarse only is B = 6
+    inputs_mv = [50.098, 89.94, 98.93, 10.16, 700.78, 98.93, 50.098, 110.0, 10.16, 91.406]
+    modes = ["automatic", "fine", "fine", "coarse", "coarse", "automatic", "coarse", "fine",
+             "automatic", "automatic"]
+    record = tmp_path / "record.txt"
+    run_model.run_inputs(NOMINAL, inputs_mv, record, noise=False, workdir=tmp_path / "work", modes=modes)
+    words = [(c["code"], c["coarse"]) for c in run_model.read_record(record)]
+    assert words == [ideal_word(1e3 * v, mode) for v, mode in zip(inputs_mv, modes)]
+    assert words[2] == (506, 0) and words[3] == (6 * 8 + 4, 1) and words[7] == (511, 0)
+
+
+def test_unknown_mode_fails(tmp_path):
+    with pytest.raises(run_model.ModelError):
+        run_model.run_inputs(NOMINAL, [50.098], tmp_path / "record.txt", noise=False,
+                             workdir=tmp_path / "work", modes=["manual"])
 
 
 def test_short_sine_follows_its_input(tmp_path):
