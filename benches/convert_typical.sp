@@ -13,6 +13,10 @@ VRL vrl_src 0 0.2
 VCM vcm_src 0 0.7
 VINN vinn_src 0 0.2
 
+* automatic range
+VMODE1 mode1_src 0 0
+VMODE0 mode0_src 0 0
+
 * power-down raised at 20 ns, which clears the logic, and released at 40 ns
 VPD pd_src 0 pwl(0 0 20n 0 21n {vddd} 40n {vddd} 41n 0)
 
@@ -23,12 +27,12 @@ VSIG signal 0 pwl(
 + 885n 0.219629 1875n 0.219629
 + 1885n 0.296000 2875n 0.296000
 + 2885n 0.304000 3875n 0.304000
-+ 3885n 0.400800 4875n 0.400800
++ 3885n 0.283496 4875n 0.283496
 + 4885n 0.600800 5875n 0.600800
-+ 5885n 0.786700 6875n 0.786700
++ 5885n 0.291406 6875n 0.291406
 + 6885n 0.961700)
 
-XBENCH signal vinn_src pd_src vrh_src vrf_src vrl_src vcm_src
+XBENCH signal vinn_src pd_src mode1_src mode0_src vrh_src vrf_src vrl_src vcm_src
 + data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 range valid
 + vdda vddd 0 bench_converter pin0={vdd}
 

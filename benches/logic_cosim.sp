@@ -58,7 +58,7 @@ VDEC dec_source 0 pwl(
 RDEC dec_source dec 1k
 CDEC dec 0 5f
 
-XDIG clk pd dec smp top hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 coarse len pda
+XDIG clk pd dec 0 0 smp top hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 coarse len pda
 + data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + range valid vddd 0 baira_digital
 

@@ -13,13 +13,17 @@ VRL vrl_src 0 0.2
 VCM vcm_src 0 0.7
 VINN vinn_src 0 0.2
 
+* automatic range
+VMODE1 mode1_src 0 0
+VMODE0 mode0_src 0 0
+
 * power-down raised at 20 ns, which clears the logic, and released at 40 ns
 VPD pd_src 0 pwl(0 0 20n 0 21n {vddd} 40n {vddd} 41n 0)
 
 * the mid-fine input, 256.5 fine LSB above the column reference
 VSIG signal 0 0.250098
 
-XBENCH signal vinn_src pd_src vrh_src vrf_src vrl_src vcm_src
+XBENCH signal vinn_src pd_src mode1_src mode0_src vrh_src vrf_src vrl_src vcm_src
 + data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 range valid
 + vdda vddd 0 bench_converter pin0={vdd}
 

@@ -15,7 +15,7 @@ CPIN IBIAS VSS 1p ic={pin0}
 * 1 ns edges, 10 fF on every digital output
 * pin0 is where a run with uic starts the ibias pin; a run that begins in
 * power-down starts it at vdda, where the opened pin sits
-.subckt bench_converter SIGNAL VINN_SRC PD_SRC VRH_SRC VRF_SRC VRL_SRC VCM_SRC
+.subckt bench_converter SIGNAL VINN_SRC PD_SRC MODE1_SRC MODE0_SRC VRH_SRC VRF_SRC VRL_SRC VCM_SRC
 + DATA11 DATA10 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 RANGE VALID
 + VDDA VDDD VSS pin0=0
 RINP SIGNAL vinp 1k
@@ -27,8 +27,10 @@ RCM VCM_SRC vcm 100
 VCLK clk_src VSS pulse(0 {vddd} 0 1n 1n {0.5/12e6-1n} {1/12e6})
 RCLK clk_src clk 50
 RPD PD_SRC pd 50
+RMODE1 MODE1_SRC mode1 50
+RMODE0 MODE0_SRC mode0 50
 XIB VDDA ibias VSS bench_ibias pin0={pin0}
-XADC VDDA VDDD VSS vinp vinn vrh vrf vrl vcm ibias clk pd
+XADC VDDA VDDD VSS vinp vinn vrh vrf vrl vcm ibias clk pd mode1 mode0
 + DATA11 DATA10 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 RANGE VALID baira_adc
 CD11 DATA11 VSS 10f
 CD10 DATA10 VSS 10f

@@ -13,11 +13,15 @@ VRL vrl_src 0 0.2
 VCM vcm_src 0 0.7
 VINN vinn_src 0 0.2
 
+* automatic range
+VMODE1 mode1_src 0 0
+VMODE0 mode0_src 0 0
+
 * power-down from 20 ns, released at 500 ns, two conversions after release
 VPD pd_src 0 pwl(0 0 20n 0 21n {vddd} 500n {vddd} 501n 0)
 VSIG signal 0 0.250098
 
-XBENCH signal vinn_src pd_src vrh_src vrf_src vrl_src vcm_src
+XBENCH signal vinn_src pd_src mode1_src mode0_src vrh_src vrf_src vrl_src vcm_src
 + data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 range valid
 + vdda vddd 0 bench_converter pin0={vdd}
 

@@ -1,4 +1,4 @@
-.subckt baira_digital CLK PD DEC SMP TOP HI9 HI8 HI7 HI6 HI5 HI4 HI3 HI2 HI1
+.subckt baira_digital CLK PD DEC RANGE_MODE1 RANGE_MODE0 SMP TOP HI9 HI8 HI7 HI6 HI5 HI4 HI3 HI2 HI1
 + HI0 COARSE LEN PDA DATA11 DATA10 DATA9 DATA8 DATA7 DATA6 DATA5 DATA4 DATA3
 + DATA2 DATA1 DATA0 RANGE VALID VDDD VSS
 
@@ -6,15 +6,17 @@
 XRX_CLK clk_rx CLK VDDD VSS sg13g2_buf_1
 XRX_PD pd_rx PD VDDD VSS sg13g2_buf_1
 XRX_DEC dec_rx DEC VDDD VSS sg13g2_buf_1
+XRX_MODE1 mode1_rx RANGE_MODE1 VDDD VSS sg13g2_buf_1
+XRX_MODE0 mode0_rx RANGE_MODE0 VDDD VSS sg13g2_buf_1
 
 * a single threshold keeps the bridge from passing through unknown, which
 * icarus would take as a second posedge on every clock edge
-AIN [clk_rx pd_rx dec_rx] [clk_d pd_d dec_d] baira_receive
+AIN [clk_rx pd_rx dec_rx mode1_rx mode0_rx] [clk_d pd_d dec_d mode1_d mode0_d] baira_receive
 .model baira_receive adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 + rise_delay=10p fall_delay=10p
 
 * sar logic under icarus, delay about a kit flip-flop's clock to output
-ALOGIC [clk_d pd_d dec_d] [smp_d top_d hi9_d hi8_d hi7_d hi6_d hi5_d hi4_d
+ALOGIC [clk_d pd_d dec_d mode1_d mode0_d] [smp_d top_d hi9_d hi8_d hi7_d hi6_d hi5_d hi4_d
 + hi3_d hi2_d hi1_d hi0_d coarse_d len_d pda_d data11_d data10_d data9_d
 + data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d
 + range_d valid_d] baira_logic
