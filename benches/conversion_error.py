@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 LSB_UV = 800e3 / 4096
+MID_FINE_UV = 50098.0
 WORD_BITS = 12
 UNDEFINED = (0.3, 0.7)
 
@@ -87,7 +88,7 @@ def offset_mv(conversions):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--record", default=None, help="codes file (default: $SIGNOFF_DIR/codes.txt)")
-    parser.add_argument("--reference-uv", type=float, default=50098.0)
+    parser.add_argument("--reference-uv", type=float, default=MID_FINE_UV)
     parser.add_argument("--conversions", type=int)
     parser.add_argument("--offset", action="store_true", help="print offset_mv of a single conversion")
     args = parser.parse_args(argv)
