@@ -43,7 +43,7 @@ XBENCH signal vinn_src pd_src mode1_src mode0_src vrh_src vrf_src vrl_src vcm_sr
 .control
 save v(valid) v(range) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6)
 + v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(pd_src) v(vdda) v(vddd) v(signal) v(vinn_src)
-+ i(vdda) i(vrh) i(vrf) i(vrl) i(vcm)
++ i(vdda) i(vddd) i(vrh) i(vrf) i(vrl) i(vcm) i(v.xbench.xib.vsense)
 run
 let conversions = 8
 source $ROOT/benches/read_codes.ctl
@@ -59,5 +59,47 @@ meas tran i_vcm avg i(vcm) from=$&t_from to=$&t_to
 meas tran supply_a find v(vdda) at=10n
 let power = -(supply_a*i_vdda + 1.0*i_vrh + 0.3*i_vrf + 0.2*i_vrl + 0.7*i_vcm)*1e6
 echo "power_uw = $&power"
+
+* each supply, for the datasheet; the bias pin's current is part of vdda's
+meas tran i_vddd avg i(vddd) from=$&t_from to=$&t_to
+meas tran i_bias avg i(v.xbench.xib.vsense) from=$&t_from to=$&t_to
+let vdda_power = -supply_a*i_vdda*1e6
+let vddd_power = -supply_d*i_vddd*1e6
+let vrh_power = -1.0*i_vrh*1e6
+let vrf_power = -0.3*i_vrf*1e6
+let vrl_power = -0.2*i_vrl*1e6
+let vcm_power = -0.7*i_vcm*1e6
+let bias_current = i_bias*1e6
+echo "vdda_uw = $&vdda_power"
+echo "vddd_uw = $&vddd_power"
+echo "vrh_uw = $&vrh_power"
+echo "vrf_uw = $&vrf_power"
+echo "vrl_uw = $&vrl_power"
+echo "vcm_uw = $&vcm_power"
+echo "ibias_ua = $&bias_current"
+
+* charge that vrf delivers in the range cycle and over a whole conversion, for
+* the fine 19.629 mV and the coarse 761.7 mV inputs; the range cycle is the
+* third of the twelve cycles that end at valid
+let k = 2
+while k <= 8
+  meas tran valid_end when v(valid)=$&half rise=$&k
+  let range_from = valid_end - 10*period - 2n
+  let range_to = valid_end - 9*period - 2n
+  let conversion_from = valid_end - 12*period - 2n
+  let conversion_to = valid_end - 2n
+  meas tran q_range integ i(vrf) from=$&range_from to=$&range_to
+  meas tran q_conversion integ i(vrf) from=$&conversion_from to=$&conversion_to
+  let range_pc = -q_range*1e12
+  let conversion_pc = -q_conversion*1e12
+  if k = 2
+    echo "vrf_range_low_pc = $&range_pc"
+    echo "vrf_conversion_low_pc = $&conversion_pc"
+  else
+    echo "vrf_range_high_pc = $&range_pc"
+    echo "vrf_conversion_high_pc = $&conversion_pc"
+  end
+  let k = k + 6
+end
 .endc
 .end
