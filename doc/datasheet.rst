@@ -11,10 +11,13 @@ the word {000, B} and a coarse result is {B, 100}, the middle of its eight
 12-bit codes. This gives 70 dB of dynamic range from a 9-bit array.
 
 The range decision and the search use the same comparator, the same top
-plates and the same reference VRF. A static offset therefore moves the FS/8
+plates and the same reference VRF. A static offset therefore moves the range
 threshold and every code together, and codes stay consistent across the range
-boundary. A power-down pin stops every static current, and the first
-conversion after release ends within 2 us.
+boundary. The threshold sits at 87.5 mV, 7/8 of FS/8, while the fine range
+still reaches 100 mV, so a range decision that is wrong by up to 12.5 mV still
+gives a correct word. Two static pins force either range. A power-down pin
+stops every static current, and the first conversion after release ends
+within 2 us.
 
 Pins
 ----
@@ -67,6 +70,11 @@ Pins
      - digital in
      - VDDD levels
      - 1 puts the macro in power-down and clears the logic
+   * - RANGE_MODE[1:0]
+     - digital in
+     - VDDD levels, static
+     - range selection, taken at the start of each conversion (section Range
+       selection)
    * - DATA[11:0]
      - digital out
      - VDDD levels
@@ -74,7 +82,7 @@ Pins
    * - RANGE
      - digital out
      - VDDD levels
-     - 1 when the last word is a coarse result
+     - 1 when the last word is a coarse result, in every mode
    * - VALID
      - digital out
      - VDDD levels
@@ -154,6 +162,47 @@ plates are held at VCM, every bottom plate sits at VRL, IBIAS is opened and the
 latch is held in reset. PD is asynchronous. When it falls the bias wakes at
 once, the logic leaves reset through a two-flop synchroniser, and the first
 conversion starts. Its VALID rises about 14 cycles (1.17 us) after PD falls.
+
+Range selection
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - RANGE_MODE[1:0]
+     - Range
+     - Words
+   * - 00 or 11
+     - automatic
+     - fine {000, B} below 87.5 mV, coarse {B, 100} above
+   * - 01
+     - fine only
+     - {000, B} over 0 to 100 mV, 511 above it (eight times the gain, for dark
+       frames)
+   * - 10
+     - coarse only
+     - {B, 100} from 4 to 4092 over the whole scale, a linear 9-bit mode
+
+The pins are sampled on the rising edge that starts a conversion and held to
+its end, so a change takes effect at the next conversion. PD clears the held
+mode. The forced modes keep the 12-cycle timing: the range cycle still runs and
+its decision is ignored.
+
+In the range cycle 448 of the 512 units of the P array go to VRF, which sets
+the automatic threshold at 87.5 mV. Inputs from 87.5 to 100 mV are therefore
+converted coarse, at a quantization noise of 0.45 mV rms, which lies below
+the photon shot noise of any pixel signal of that size. The overlap makes the
+converter tolerant of range-cycle errors up to 12.5 mV (64 fine codes, 8
+coarse codes). Such errors come from the range cycle being the largest step of
+a conversion, with every P bottom plate leaving VINP at once and a VRF line
+that dozens of columns share. An input below 87.5 mV whose decision errs high
+gets a coarse word, and one above it whose decision errs low gets a fine word
+from 448 to 511, and both words are right to their own range's
+quantization.
+
+The forced modes also serve to measure the gain ratio of the ranges in the
+overlap and to reach every 9-bit code of either range in a code-density test.
 
 Power-down and wake-up
 ----------------------
