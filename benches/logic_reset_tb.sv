@@ -7,6 +7,7 @@ module logic_reset_tb;
   logic        clk;
   logic        pd;
   logic        dec;
+  logic [1:0]  range_mode;
   logic        smp;
   logic        top;
   logic [9:0]  hi;
@@ -23,7 +24,7 @@ module logic_reset_tb;
   logic [15:0] lfsr;
 
   baira_sar dut (
-    .clk(clk), .pd(pd), .dec(dec), .smp(smp), .top(top), .hi(hi), .coarse(coarse),
+    .clk(clk), .pd(pd), .dec(dec), .range_mode(range_mode), .smp(smp), .top(top), .hi(hi), .coarse(coarse),
     .len(len), .pda(pda), .data(data), .range_flag(range_flag), .valid(valid)
   );
 
@@ -51,9 +52,10 @@ module logic_reset_tb;
     lfsr = 16'hace1;
 
     // every input unknown from time zero
-    clk = 1'bx;
-    pd  = 1'bx;
-    dec = 1'bx;
+    clk        = 1'bx;
+    pd         = 1'bx;
+    dec        = 1'bx;
+    range_mode = 2'bxx;
     #100;
 
     // pd rises with the clock still unknown, the case in which only the
@@ -65,7 +67,7 @@ module logic_reset_tb;
       #(PERIOD / 2);
     end
 
-    // the clock starts while pd is high and dec stays unknown
+    // the clock starts while pd is high and dec and the mode stay unknown
     repeat (6) begin
       clk = 1'b1;
       #(PERIOD / 4);
@@ -78,12 +80,14 @@ module logic_reset_tb;
     end
 
     // release with every input known, then four conversions with a
-    // pseudo-random decision pattern
+    // pseudo-random decision pattern and a pseudo-random mode, changed in
+    // the middle of every conversion
     dec = 1'b0;
+    range_mode = 2'b01;
     #(PERIOD / 3);
     pd = 1'b0;
     #(PERIOD / 3);
-    repeat (4 * 12 + 4) begin
+    for (int step = 0; step < 4 * 12 + 4; step++) begin
       clk = 1'b1;
       #(PERIOD / 4);
       sample(unknown_after_release, "after release");
@@ -91,6 +95,7 @@ module logic_reset_tb;
       clk = 1'b0;
       #(PERIOD / 8);
       dec = lfsr[0];
+      if (step % 12 == 6) range_mode = lfsr[2:1];
       lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
       #(PERIOD / 8);
       sample(unknown_after_release, "after release");
