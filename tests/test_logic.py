@@ -39,7 +39,9 @@ def test_coarse_pad_fault_fails_every_coarse_word(tmp_path):
     result = run_bench(tmp_path, rtl=rtl)
     assert result.returncode == 0, result.stderr
     out = figures(result.stdout)
-    assert out["failures"] == 48
+    # 159 coarse words, 75 from the mode and range runs and 84 around the 48
+    # power-downs, each failing its word check alone
+    assert out["failures"] == 159
     assert out["unknown_outputs"] == 0
     assert "wanted 516" in result.stdout
 
@@ -50,6 +52,30 @@ def test_uncleared_word_is_unknown_after_release(tmp_path):
     result = run_bench(tmp_path, rtl=rtl)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["unknown_outputs"] == 12 * 2 * 14
+
+
+def test_mode_left_out_of_the_clear_fails_power_down_levels(tmp_path):
+    # four power-down level checks at each of the 36 power-downs entered in
+    # modes 01, 10 and 11, and at the first one, where the mode is still unknown
+    rtl = patched_copy(tmp_path, CASES / "sar_mode_not_cleared.patch")
+    result = run_bench(tmp_path, rtl=rtl)
+    assert result.returncode == 0, result.stderr
+    out = figures(result.stdout)
+    assert out["failures"] == 4 * 36 + 4
+    assert out["unknown_outputs"] == 0
+    assert "held mode 10, not cleared" in result.stdout
+
+
+def test_mode_read_live_fails_on_a_change_inside_a_conversion(tmp_path):
+    # 20 conversions whose range decision changes with the pins set for the
+    # next one, or scrambled inside them, each with a wrong word and RANGE
+    rtl = patched_copy(tmp_path, CASES / "sar_mode_read_live.patch")
+    result = run_bench(tmp_path, rtl=rtl)
+    assert result.returncode == 0, result.stderr
+    out = figures(result.stdout)
+    assert out["failures"] == 2 * 20
+    assert out["unknown_outputs"] == 0
+    assert "wanted 486" in result.stdout
 
 
 @pytest.mark.parametrize("case", ["missing", "garbled"])
