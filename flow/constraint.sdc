@@ -17,6 +17,11 @@ set_load 0.02 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 20 [get_ports dec]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports dec]
 
+# range_mode is static and taken only on the rising edge that starts a
+# conversion, so it gets the same tenth of a cycle after that edge as the outputs
+set_input_delay -clock clk -max [expr {0.1 * $clk_period}] [get_ports {range_mode[*]}]
+set_input_delay -clock clk -min 0 [get_ports {range_mode[*]}]
+
 # controls and the word settle within a tenth of a cycle of their edge
 set settle [expr {0.1 * $clk_period}]
 set_output_delay -clock clk -max [expr {$clk_period - $settle}] [get_ports {smp hi[*] coarse len data[*] range_flag valid}]
