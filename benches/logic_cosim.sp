@@ -24,8 +24,19 @@ RCLK clk_source clk 50
 VPD pd_source 0 pwl(0 0 1n {vddd} {release} {vddd} {release + 1n} 0)
 RPD pd_source pd 50
 
+* range mode through 50 ohm: automatic, then fine only from conversion 4 and
+* coarse only from conversion 5. Each change lands in cycle 1 of the
+* conversion before, ahead of that conversion's range decision, which must not
+* see it.
+VMODE1 mode1_source 0 pwl(0 0 {edge+43.25*period} 0 {edge+43.25*period+1n} {vddd})
+VMODE0 mode0_source 0 pwl(0 0 {edge+31.25*period} 0 {edge+31.25*period+1n} {vddd}
++ {edge+43.25*period} {vddd} {edge+43.25*period+1n} 0)
+RMODE1 mode1_source range_mode1 50
+RMODE0 mode0_source range_mode0 50
+
 * decision pattern, one slot per cycle from just after each falling edge,
-* for the words 357 (fine), 1692 (coarse, 211) and 170 (fine)
+* for the words 357 (fine), 1692 (coarse, 211), 170 (fine), 486 (fine only,
+* range decision high) and 52 (coarse only, 6, range decision low)
 VDEC dec_source 0 pwl(
 + 0 0 {slot+6*period} 0 {slot+6*period+1n} {vdd}
 + {slot+8*period} {vdd} {slot+8*period+1n} 0
@@ -52,13 +63,19 @@ VDEC dec_source 0 pwl(
 + {slot+38*period} 0 {slot+38*period+1n} {vdd}
 + {slot+39*period} {vdd} {slot+39*period+1n} 0
 + {slot+40*period} 0 {slot+40*period+1n} {vdd}
-+ {slot+41*period} {vdd} {slot+41*period+1n} 0)
++ {slot+41*period} {vdd} {slot+41*period+1n} 0
++ {slot+44*period} 0 {slot+44*period+1n} {vdd}
++ {slot+49*period} {vdd} {slot+49*period+1n} 0
++ {slot+51*period} 0 {slot+51*period+1n} {vdd}
++ {slot+53*period} {vdd} {slot+53*period+1n} 0
++ {slot+63*period} 0 {slot+63*period+1n} {vdd}
++ {slot+65*period} {vdd} {slot+65*period+1n} 0)
 
 * sr latch output resistance and the wire from the comparator
 RDEC dec_source dec 1k
 CDEC dec 0 5f
 
-XDIG clk pd dec 0 0 smp top hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 coarse len pda
+XDIG clk pd dec range_mode1 range_mode0 smp top hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 coarse len pda
 + data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + range valid vddd 0 baira_digital
 
@@ -101,7 +118,7 @@ save v(clk) v(smp) v(top) v(hi9) v(hi8) v(hi7) v(hi6) v(hi5) v(hi4) v(hi3)
 + v(hi2) v(hi1) v(hi0) v(coarse) v(len) v(pda) v(data11) v(data10) v(data9)
 + v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1)
 + v(data0) v(range) v(valid)
-tran 0.5n 3.62u
+tran 0.5n 5.62u
 
 * top must fall within 1 ns of the clock's falling edge in cycle 1
 meas tran top_fall_delay trig v(clk) val=$&half fall=8 targ v(top) val=$&half fall=1
@@ -117,10 +134,11 @@ let step = time[1] - time[0]
 
 let errors = $top_errors
 
-* expected decisions, matching the pattern above
-compose ranges values 0 1 0
+* expected ranges used and bits, matching the pattern above
+compose ranges values 0 1 0 0 1
 compose bits values 1 0 1 1 0 0 1 0 1 0 1 1 0 1 0 0 1 1 0 1 0 1 0 1 0 1 0
-compose words values 357 1692 170
++ 1 1 1 1 0 0 1 1 0 0 0 0 0 0 0 1 1 0
+compose words values 357 1692 170 486 52
 
 * check points: power-down before and after the first clock edges, released,
 * then both halves of every cycle
@@ -158,8 +176,9 @@ while done eq 0
     let e_top = (cycle eq 0) or ((cycle eq 1) and (half_cycle eq 0))
     let e_len = cycle ge 2
     let e_valid = (cycle eq 0) and (conversion gt 0)
+    * range trial, 448 of the 512 units
     if cycle eq 2
-      let e_hi = 1023
+      let e_hi = 896
     end
     if cycle ge 3
       let e_coarse = ranges[conversion]
@@ -222,7 +241,7 @@ while done eq 0
       let word_range = ranges[conversion]
       let conversion = conversion + 1
     end
-    if (conversion eq 3) and (cycle eq 1)
+    if (conversion eq 5) and (cycle eq 1)
       let done = 1
     end
   end
