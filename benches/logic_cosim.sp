@@ -80,7 +80,8 @@ XDIG clk pd dec range_mode1 range_mode0 smp top hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 
 + range valid vddd 0 baira_digital
 
 * loads
-* smp fans out to eleven break-before-make drivers across the array
+* smp now drives only the shared non-overlap cell, and the first cut's load
+* for eleven drivers is kept as the harder case
 CSMP smp 0 100f
 * top and hi9 each drive the widest switch drivers
 CTOP top 0 30f
