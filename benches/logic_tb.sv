@@ -13,7 +13,7 @@ module logic_tb;
   localparam logic [1:0] AUTOMATIC   = 2'b00;
   localparam logic [1:0] FINE_ONLY   = 2'b01;
   localparam logic [1:0] COARSE_ONLY = 2'b10;
-  localparam logic [1:0] AUTOMATIC_B = 2'b11;
+  localparam logic [1:0] AUTOMATIC_11 = 2'b11;
 
   real         vinp;
   real         vinn;
@@ -263,36 +263,36 @@ module logic_tb;
     first_after_release = 1'b0;
     cycles_since_valid = 0;
 
-    // every bit set alone and cleared alone, both ends and the middle, fine
-    // only, and in the automatic mode where the code lies below the threshold
+    // every bit set alone and cleared alone, both ends and the middle, in
+    // fine only and, below the threshold, in the automatic mode
     fine_codes = '{0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 510, 509, 507, 503, 495, 479,
                    447, 383, 255, 511, 170, 341, 357, 256, 255};
     foreach (fine_codes[i]) add(fine_centre(fine_codes[i]), FINE_ONLY);
     foreach (fine_codes[i])
       if (fine_codes[i] < 448) add(fine_centre(fine_codes[i]), AUTOMATIC);
 
-    // the same for coarse codes: from 64 up in both automatic modes, and from
-    // 0 up in coarse only, where every bit can be set alone
+    // coarse codes from 64 up in both automatic modes, and from 0 up in
+    // coarse only
     coarse_codes = '{64, 128, 256, 65, 66, 68, 72, 80, 96, 510, 509, 507, 503, 495, 479,
                      447, 383, 255, 511, 170, 341, 400, 64};
     forced_coarse_codes = '{0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 510, 509, 507, 503, 495,
                             479, 447, 383, 255, 511, 63, 56, 170, 341};
-    foreach (coarse_codes[i]) add(coarse_centre(coarse_codes[i]), (i % 2) ? AUTOMATIC_B : AUTOMATIC);
+    foreach (coarse_codes[i])
+      add(coarse_centre(coarse_codes[i]), (i % 2) ? AUTOMATIC_11 : AUTOMATIC);
     foreach (forced_coarse_codes[i]) add(coarse_centre(forced_coarse_codes[i]), COARSE_ONLY);
 
-    // the automatic decision from both sides of 87.5 mV in both automatic
-    // modes, then coarse codes 56 to 63 that only the overlap makes automatic
+    // the automatic decision from both sides of 87.5 mV, then coarse codes
+    // between the threshold and FS/8
     add(THRESHOLD - 0.3 * FINE_LSB, AUTOMATIC);
     add(THRESHOLD + 0.3 * FINE_LSB, AUTOMATIC);
-    add(THRESHOLD - 0.3 * FINE_LSB, AUTOMATIC_B);
-    add(THRESHOLD + 0.3 * FINE_LSB, AUTOMATIC_B);
+    add(THRESHOLD - 0.3 * FINE_LSB, AUTOMATIC_11);
+    add(THRESHOLD + 0.3 * FINE_LSB, AUTOMATIC_11);
     add(THRESHOLD - 0.3 * FINE_LSB, AUTOMATIC);
     add(coarse_centre(56), AUTOMATIC);
-    add(coarse_centre(60), AUTOMATIC_B);
+    add(coarse_centre(60), AUTOMATIC_11);
     add(coarse_centre(63), AUTOMATIC);
 
-    // FS/8 from both sides, now inside the coarse range, and in fine only,
-    // where everything above 100 mV gives 511
+    // FS/8 from both sides, automatic and fine only
     add(FS_EIGHTH - 0.3 * FINE_LSB, AUTOMATIC);
     add(FS_EIGHTH + 0.3 * FINE_LSB, AUTOMATIC);
     add(FS_EIGHTH - 0.3 * FINE_LSB, FINE_ONLY);
@@ -308,15 +308,14 @@ module logic_tb;
     end
     add(-5e-3, AUTOMATIC);
 
-    // a mode change in the middle of every conversion, over every ordered pair
-    // of modes, at a signal where fine only gives another word (95 mV) and
-    // one where coarse only does (50 mV)
-    modes = '{AUTOMATIC, FINE_ONLY, AUTOMATIC, COARSE_ONLY, AUTOMATIC, AUTOMATIC_B, FINE_ONLY,
-              COARSE_ONLY, FINE_ONLY, AUTOMATIC_B, COARSE_ONLY, AUTOMATIC_B, AUTOMATIC};
+    // every ordered pair of modes, at a signal where fine only gives another
+    // word (95 mV) and at one where coarse only does (50 mV)
+    modes = '{AUTOMATIC, FINE_ONLY, AUTOMATIC, COARSE_ONLY, AUTOMATIC, AUTOMATIC_11, FINE_ONLY,
+              COARSE_ONLY, FINE_ONLY, AUTOMATIC_11, COARSE_ONLY, AUTOMATIC_11, AUTOMATIC};
     foreach (modes[i]) add(fine_centre(486), modes[i]);
     foreach (modes[i]) add(fine_centre(256), modes[i]);
 
-    // mode pins changed at every falling edge of a conversion
+    // scrambled conversions
     for (int value = 0; value < 4; value++) begin
       add(fine_centre(486), 2'(value), 1'b1);
       add(fine_centre(256), 2'(value), 1'b1);
