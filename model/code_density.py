@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""DNL, INL and missing codes of both ranges from two sine records, and the noise and
-dynamic range from the model's parameters."""
+"""DNL, INL and missing codes of both ranges from a forced-fine and a forced-coarse sine
+record, and the noise and dynamic range from the model's parameters."""
 
 import argparse
 import csv
@@ -27,8 +27,9 @@ REQUIRED_PARAMS = WEIGHTS + ["top_capacitance_p_f", "top_capacitance_n_f", "nois
 # hits, so that counting alone leaves about 1/sqrt(100) = 0.1 LSB on its DNL
 MIN_HITS = 100
 
-FINE_CODES = range(1, 512)
-COARSE_CODES = range(64, 511)
+# codes 0 and 511 of either range collect the overdrive
+JUDGED_CODES = range(1, 511)
+OVERDRIVE = (0, 511)
 
 
 class DensityError(ValueError):
@@ -80,64 +81,55 @@ def check_hits(header, lsb_uv, path):
                            f"{MIN_HITS} needed")
 
 
-def levels(conversions, centre, amplitude, total):
-    """Transition level below each (range, B), from the cumulative histogram.
-
-    Words are ordered fine before coarse and then by B, which follows the input
-    because the two ranges meet at FS/8. A coarse B below 64 comes from noise on
-    an input at FS/8, so it is placed there and not at its 12-bit value.
-    """
-    counts = {}
+def nine_bit_counts(conversions, coarse, path):
+    """Hits of each 9-bit code B of a record that holds words of one range only."""
+    name, other = ("coarse", "fine") if coarse else ("fine", "coarse")
+    strays = sum(1 for conversion in conversions if conversion["coarse"] != coarse)
+    if strays:
+        raise DensityError(f"{path}: {strays} {other} words in the {name} record")
+    counts = [0] * 512
     for conversion in conversions:
-        key = (conversion["coarse"], conversion["code"] >> 3 if conversion["coarse"] else conversion["code"])
-        counts[key] = counts.get(key, 0) + 1
-    below = {}
-    running = 0
-    for coarse in (0, 1):
-        for b in range(512):
-            below[(coarse, b)] = running
-            running += counts.get((coarse, b), 0)
-    below[(2, 0)] = running
-
-    def level(key):
-        return centre - amplitude * math.cos(math.pi * below[key] / total)
-
-    return counts, level
+        counts[conversion["code"] >> 3 if coarse else conversion["code"]] += 1
+    return counts
 
 
-def judge(codes, transitions, counts, range_flag):
-    """End-point DNL and INL of CODES from their lower and upper transitions."""
+def judge(counts, centre, amplitude, total, range_name):
+    """End-point DNL and INL of the judged codes from the sine's cumulative histogram.
+
+    The level below code B is c - A cos(pi C / N), with C the conversions below B.
+    """
+    below = [0]
+    for count in counts:
+        below.append(below[-1] + count)
+    transitions = [centre - amplitude * math.cos(math.pi * below[code] / total)
+                   for code in [*JUDGED_CODES, JUDGED_CODES[-1] + 1]]
     first, last = transitions[0], transitions[-1]
     if last <= first:
         raise DensityError("the end transitions of a range are out of order")
-    lsb = (last - first) / len(codes)
+    lsb = (last - first) / len(JUDGED_CODES)
     rows = []
-    for position, code in enumerate(codes):
+    for position, code in enumerate(JUDGED_CODES):
         width = transitions[position + 1] - transitions[position]
-        rows.append({"range": "coarse" if range_flag else "fine", "code": code,
-                     "hits": counts.get((range_flag, code), 0),
+        rows.append({"range": range_name, "code": code, "hits": counts[code],
                      "dnl_lsb": width / lsb - 1,
                      "inl_lsb": (transitions[position] - first) / lsb - position})
     return rows, lsb
 
 
 def judged_range(header, conversions, path, coarse):
-    """Fine codes 1 to 511 end at the range flag, coarse codes 64 to 510 at coarse 511."""
-    name, lsb_uv, codes, overdrive = (("coarse", COARSE_LSB_UV, COARSE_CODES, (1, 511)) if coarse
-                                      else ("fine", FINE_LSB_UV, FINE_CODES, (0, 0)))
+    """Codes 1 to 510 of one range, from a record forced into that range."""
+    name, lsb_uv = ("coarse", COARSE_LSB_UV) if coarse else ("fine", FINE_LSB_UV)
+    counts = nine_bit_counts(conversions, int(coarse), path)
     check_hits(header, lsb_uv, path)
     centre, amplitude, total = sine_of(header, path)
-    counts, level = levels(conversions, centre, amplitude, total)
-    if not counts.get(overdrive) or not any(key[0] != int(coarse) for key in counts):
+    if not all(counts[code] for code in OVERDRIVE):
         raise DensityError(f"{path}: the sine does not overdrive both ends of the {name} range")
-    top = (1, 511) if coarse else (1, 0)
-    transitions = [level((int(coarse), code)) for code in codes] + [level(top)]
-    return judge(list(codes), transitions, counts, int(coarse))
+    return judge(counts, centre, amplitude, total, name)
 
 
-def density(fine_path, whole_path):
+def density(fine_path, coarse_path):
     fine_rows, fine_lsb = judged_range(*load_record(fine_path), fine_path, coarse=False)
-    coarse_rows, coarse_lsb = judged_range(*load_record(whole_path), whole_path, coarse=True)
+    coarse_rows, coarse_lsb = judged_range(*load_record(coarse_path), coarse_path, coarse=True)
     return fine_rows, coarse_rows, fine_lsb, coarse_lsb
 
 
@@ -159,14 +151,14 @@ def write_table(path, rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", required=True)
-    parser.add_argument("fine_record")
-    parser.add_argument("whole_record")
+    parser.add_argument("fine_record", help="sine record in the fine-only mode")
+    parser.add_argument("coarse_record", help="sine record in the coarse-only mode")
     parser.add_argument("--table", help="CSV of every judged code's DNL and INL")
     args = parser.parse_args(argv)
 
     try:
         noise = noise_figures(read_params(args.params))
-        fine_rows, coarse_rows, fine_lsb, coarse_lsb = density(args.fine_record, args.whole_record)
+        fine_rows, coarse_rows, fine_lsb, coarse_lsb = density(args.fine_record, args.coarse_record)
         if args.table:
             write_table(args.table, fine_rows + coarse_rows)
     except (OSError, RecordError, DensityError) as error:

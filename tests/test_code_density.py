@@ -23,10 +23,10 @@ def records(tmp_path_factory):
     return folder
 
 
-def run(records, name, capsys, whole=None, params=NOMINAL):
+def run(records, name, capsys, coarse=None, params=NOMINAL):
     fine = records / f"{name}_fine.txt"
-    whole = records / f"{whole or name}_whole.txt"
-    status = cd.main(["--params", str(params), str(fine), str(whole)])
+    coarse = records / f"{coarse or name}_coarse.txt"
+    status = cd.main(["--params", str(params), str(fine), str(coarse)])
     return status, capsys.readouterr()
 
 
@@ -39,10 +39,10 @@ def extremes(text):
     return values
 
 
-def test_ideal_sine_gives_zero(records, capsys, tmp_path):
+def test_ideal_sines_give_zero(records, capsys, tmp_path):
     table = tmp_path / "table.csv"
     status = cd.main(["--params", str(NOMINAL), str(records / "ideal_fine.txt"),
-                      str(records / "ideal_whole.txt"), "--table", str(table)])
+                      str(records / "ideal_coarse.txt"), "--table", str(table)])
     out = extremes(capsys.readouterr().out)
     assert status == 0
     for name in ("dnl_lsb", "inl_lsb"):
@@ -51,7 +51,31 @@ def test_ideal_sine_gives_zero(records, capsys, tmp_path):
     assert out["missing_codes"] == [0]
     lines = table.read_text().splitlines()
     assert lines[1] == "range,code,hits,dnl_lsb,inl_lsb"
-    assert len(lines) == 2 + 511 + 447
+    assert len(lines) == 2 + 510 + 510
+    assert lines[2].startswith("fine,1,") and lines[511].startswith("fine,510,")
+    assert lines[512].startswith("coarse,1,") and lines[-1].startswith("coarse,510,")
+
+
+def test_full_top_bin_is_not_judged(records, capsys):
+    # every input above 99.8 mV lands in fine 511, about a fifth of the sine,
+    # against about 170 hits for a code near the top
+    conversions = cd.load_record(records / "ideal_fine.txt")[1]
+    top = sum(1 for conversion in conversions if conversion["code"] == 511)
+    assert 0.19 < top / len(conversions) < 0.21
+    fine_rows, _, fine_lsb, coarse_lsb = cd.density(records / "ideal_fine.txt", records / "ideal_coarse.txt")
+    assert max(abs(row["dnl_lsb"]) for row in fine_rows) < TOLERANCE
+    assert max(abs(row["inl_lsb"]) for row in fine_rows) < TOLERANCE
+    assert fine_lsb == pytest.approx(cd.FINE_LSB_UV, rel=1e-4)
+    assert coarse_lsb == pytest.approx(cd.COARSE_LSB_UV, rel=1e-4)
+
+
+def test_records_of_one_range_are_read(records):
+    fine_rows, coarse_rows, _, _ = cd.density(records / "ideal_fine.txt", records / "ideal_coarse.txt")
+    assert [row["code"] for row in fine_rows] == list(range(1, 511))
+    assert [row["code"] for row in coarse_rows] == list(range(1, 511))
+    assert {row["range"] for row in fine_rows} == {"fine"}
+    assert {row["range"] for row in coarse_rows} == {"coarse"}
+    assert all(row["hits"] > 0 for row in fine_rows + coarse_rows)
 
 
 @pytest.mark.parametrize("name, inl", [("fine_wide_first", (0.0, 0.6)),
@@ -60,8 +84,8 @@ def test_ideal_sine_gives_zero(records, capsys, tmp_path):
                                        ("coarse_narrow_first", (-0.4, 0.2))])
 def test_wide_and_narrow_codes(records, capsys, name, inl):
     # wide first: +0.6, -0.2, -0.4 LSB; narrow first: -0.4, +0.6, -0.2 LSB
-    fine, whole = (name, "ideal") if name.startswith("fine") else ("ideal", name)
-    status, captured = run(records, fine, capsys, whole=whole)
+    fine, coarse = (name, "ideal") if name.startswith("fine") else ("ideal", name)
+    status, captured = run(records, fine, capsys, coarse=coarse)
     out = extremes(captured.out)
     assert status == 0
     assert out["dnl_lsb"] == [pytest.approx(-0.4, abs=TOLERANCE), pytest.approx(0.6, abs=TOLERANCE)]
@@ -69,12 +93,17 @@ def test_wide_and_narrow_codes(records, capsys, name, inl):
     assert out["missing_codes"] == [0]
 
 
-def test_missing_code_counts_one(records, capsys):
-    status, captured = run(records, "fine_missing", capsys, whole="ideal")
+@pytest.mark.parametrize("fine, coarse, code", [("fine_missing", "ideal", 250),
+                                                ("ideal", "coarse_missing", 300)])
+def test_missing_code_counts_one(records, capsys, fine, coarse, code):
+    status, captured = run(records, fine, capsys, coarse=coarse)
     out = extremes(captured.out)
     assert status == 0
     assert out["missing_codes"] == [1]
-    assert out["dnl_lsb"][0] == pytest.approx(-1.0, abs=1e-9)
+    assert out["dnl_lsb"] == [pytest.approx(-1.0, abs=1e-9), pytest.approx(1.0, abs=TOLERANCE)]
+    rows = cd.density(records / f"{fine}_fine.txt", records / f"{coarse}_coarse.txt")
+    missing = [row for row in rows[0] + rows[1] if row["hits"] == 0]
+    assert [(row["range"], row["code"]) for row in missing] == [("fine" if fine != "ideal" else "coarse", code)]
 
 
 @pytest.mark.parametrize("name", ["offset_high", "offset_low"])
@@ -95,16 +124,20 @@ def test_eight_millivolt_offset_keeps_every_code(records, capsys, name):
                                           ("no_such_record", "No such file")])
 def test_damaged_records_fail(records, capsys, name, reason):
     status = cd.main(["--params", str(NOMINAL), str(records / f"{name}.txt"),
-                      str(records / "ideal_whole.txt")])
+                      str(records / "ideal_coarse.txt")])
     assert status == 1
     assert reason in capsys.readouterr().err
 
 
-def test_records_in_the_wrong_places_fail(records, capsys):
-    status = cd.main(["--params", str(NOMINAL), str(records / "ideal_whole.txt"),
-                      str(records / "ideal_fine.txt")])
+@pytest.mark.parametrize("fine, coarse, reason", [
+    ("automatic_fine.txt", "ideal_coarse.txt", "coarse words in the fine record"),
+    ("one_coarse_word.txt", "ideal_coarse.txt", "1 coarse words in the fine record"),
+    ("ideal_fine.txt", "ideal_fine.txt", "fine words in the coarse record"),
+    ("ideal_coarse.txt", "ideal_fine.txt", "coarse words in the fine record")])
+def test_records_of_the_wrong_range_fail(records, capsys, fine, coarse, reason):
+    status = cd.main(["--params", str(NOMINAL), str(records / fine), str(records / coarse)])
     assert status == 1
-    assert "hits expected" in capsys.readouterr().err
+    assert reason in capsys.readouterr().err
 
 
 def known_params(path, drop=None):
