@@ -26,14 +26,9 @@ $(BUILD)/model/baira_model.vvp: $(MODEL_SOURCES)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s baira_model_tb -o $@ $^
 
-# both sines on MODEL_PARAMS and their code density, outside sign-off
+# the model bench's forced sines, code density and overlap record on MODEL_PARAMS, outside sign-off
 model-check:
-	$(PYTHON) model/run_model.py --params $(MODEL_PARAMS) --sine -12 112 --conversions 100000 \
-		--seed 1 --out $(MODEL_CHECK)/fine.txt --workdir $(MODEL_CHECK)
-	$(PYTHON) model/run_model.py --params $(MODEL_PARAMS) --sine -10 810 --conversions 100000 \
-		--seed 2 --out $(MODEL_CHECK)/whole.txt --workdir $(MODEL_CHECK)
-	$(PYTHON) model/code_density.py --params $(MODEL_PARAMS) $(MODEL_CHECK)/fine.txt \
-		$(MODEL_CHECK)/whole.txt --table $(MODEL_CHECK)/density.csv
+	$(PYTHON) benches/model_bench.py --params $(MODEL_PARAMS) --out $(MODEL_CHECK)
 
 # model bench and agreement at one corner of signoff/baira.toml, e.g.
 # make model-bench CORNER=fast_hot SAMPLES=8
@@ -106,7 +101,7 @@ plots: venv rtl gds
 	$(VENV)/bin/python doc/plot_curves.py linearity $(MODEL_RUN)/code_density.csv \
 		doc/baira_linearity.png --title "model bench, typical, 100,000 conversions a range"
 	$(VENV)/bin/python doc/plot_curves.py transfer $(MODEL_RUN)/model_params.txt \
-		doc/baira_transfer.png --workdir $(BUILD)/plots --title "model, typical parameters, noise off"
+		doc/baira_transfer.png --workdir $(BUILD)/plots --title "model, noise off, typical parameters of $(RUN_NAME)"
 	signoff sim $(DESIGN) wake_waveform --corner typical --out $(WAKE_RUN)
 	$(VENV)/bin/python doc/plot_curves.py wake $(WAKE_RUN)/spec/wake_waveform/typical/wake.txt \
 		doc/baira_wake.png --title "wake_waveform, typical, extracted array"

@@ -4,6 +4,7 @@
 import argparse
 import csv
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -88,33 +89,50 @@ def linearity(args):
     figure.savefig(args.png)
 
 
+TRANSFER_MODES = [("automatic", "automatic", "black"), ("fine", "fine only", "tab:blue"),
+                  ("coarse", "coarse only", "tab:orange")]
+
+
 def transfer(args):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
     import run_model
 
-    inputs_mv = np.round(np.arange(args.low_mv, args.high_mv + 1e-9, args.step_mv), 4)
+    sweep_mv = list(np.round(np.arange(args.low_mv, args.high_mv + 1e-9, args.step_mv), 4))
+    inputs_mv = sweep_mv * len(TRANSFER_MODES)
+    modes = [mode for mode, _, _ in TRANSFER_MODES for _ in sweep_mv]
     workdir = Path(args.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     try:
-        record = run_model.run_inputs(args.params, list(inputs_mv), workdir / "transfer.txt",
-                                      noise=False, workdir=workdir)
+        record = run_model.run_inputs(args.params, inputs_mv, workdir / "transfer.txt",
+                                      noise=False, workdir=workdir, modes=modes)
         rows = run_model.read_record(record)
     except (run_model.RecordError, run_model.ModelError) as error:
         sys.exit(f"plot_curves: {error}")
     signal_mv = np.array([row["input_uv"] / 1000 for row in rows])
     word = np.array([row["code"] for row in rows])
-    coarse = np.array([row["coarse"] for row in rows])
-    figure, axis = plt.subplots(**FIGURE)
-    axis.step(signal_mv, word, where="post", label="model")
-    axis.plot(signal_mv, np.floor(signal_mv / 0.1953125), linestyle=":", label="ideal 12-bit")
-    for flag, mark in [(0, "fine"), (1, "coarse")]:
-        picked = coarse == flag
-        axis.plot(signal_mv[picked], word[picked], ".", markersize=3, label=mark)
-    axis.axvline(100, color="grey", linewidth=0.6)
-    axis.set_xlabel("signal above VINN, mV")
-    axis.set_ylabel("DATA")
-    axis.legend()
-    axis.set_title(args.title)
+    ideal = np.floor(signal_mv / 0.1953125)
+    mode_of = np.array(modes)
+
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.6), dpi=100,
+                                gridspec_kw={"height_ratios": [3, 2]})
+    axes[0].plot(signal_mv[mode_of == "fine"], ideal[mode_of == "fine"], color="grey", linestyle=":",
+                 label="ideal 12-bit")
+    for mode, label, color in TRANSFER_MODES:
+        picked = mode_of == mode
+        width = 1.6 if mode == "automatic" else 0.9
+        axes[0].step(signal_mv[picked], word[picked], where="post", color=color, linewidth=width, label=label)
+        axes[1].step(signal_mv[picked], word[picked] - ideal[picked], where="post", color=color,
+                     linewidth=width, label=label)
+    for axis in axes:
+        axis.axvline(87.5, color="grey", linewidth=0.6)
+        axis.axvline(100, color="grey", linewidth=0.6, linestyle="--")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("DATA")
+    axes[0].legend(loc="upper left", fontsize="small")
+    axes[1].set_ylabel("DATA - ideal, 12-bit LSB")
+    axes[1].set_ylim(-12, 12)
+    axes[1].set_xlabel("signal above VINN, mV (range decision 87.5 mV, fine range end 100 mV)")
+    figure.suptitle(textwrap.fill(args.title, 80), fontsize="medium")
     figure.tight_layout()
     figure.savefig(args.png)
 
@@ -131,11 +149,11 @@ def main(argv=None):
     command.add_argument("table")
     command.set_defaults(run=linearity)
 
-    command = commands.add_parser("transfer", help="transfer across the range boundary")
+    command = commands.add_parser("transfer", help="transfer across the range overlap in each mode")
     command.add_argument("params")
-    command.add_argument("--low-mv", type=float, default=96.0)
-    command.add_argument("--high-mv", type=float, default=104.0)
-    command.add_argument("--step-mv", type=float, default=0.025)
+    command.add_argument("--low-mv", type=float, default=75.0)
+    command.add_argument("--high-mv", type=float, default=115.0)
+    command.add_argument("--step-mv", type=float, default=0.1)
     command.add_argument("--workdir", default="build/plots")
     command.set_defaults(run=transfer)
 
