@@ -70,14 +70,19 @@ drives VINP with one input a conversion and writes a record.
 .. code-block:: text
 
    python3 model/run_model.py --params P.txt --sine LOW_MV HIGH_MV --conversions N --out RECORD
-                              [--noise on|off] [--seed S] [--workdir DIR]
-   python3 model/run_model.py --params P.txt --inputs MV,MV,... --out RECORD [--noise off]
+                              [--mode automatic|fine|coarse] [--noise on|off] [--seed S] [--workdir DIR]
+   python3 model/run_model.py --params P.txt --inputs MV,MV,... --out RECORD [--mode M] [--noise off]
 
 Inputs are given as signal above VINN, and VINN is vinn_v of the parameter file.
 A sine is coherent: its cycle count is near 0.382 N and shares no factor with N,
 so the N phases fall on the centres of N equal bins. A new input is applied half
 a cycle after VALID rises, before the next conversion opens its top plates. The
 command exits with 1 when compilation, the run or the count of words fails.
+
+``--mode`` sets RANGE_MODE for every conversion (automatic by default). From
+Python, ``run_inputs`` takes one mode an input, and the testbench changes the
+pins once the previous conversion has sampled, so each mode acts on its own
+conversion.
 
 A record holds a header, one line a conversion and an end line.
 
@@ -101,30 +106,31 @@ more than 0.01 uV off the declared sine.
 Code density
 ------------
 
-model/code_density.py takes a record of the fine sine and one of the whole
-sine:
+model/code_density.py takes a sine record made in the fine-only mode and one
+made in the coarse-only mode:
 
 .. code-block:: text
 
-   python3 model/code_density.py --params P.txt FINE_RECORD WHOLE_RECORD [--table CSV]
+   python3 model/code_density.py --params P.txt FINE_RECORD COARSE_RECORD [--table CSV]
 
-Each range is judged on the codes it can produce. Fine codes 1 to 511 come from
-the fine record and coarse codes 64 to 510 from the whole record. Fine 0 and
-coarse 511 collect the overdrive, and coarse 0 to 63 lie below FS/8. Conversions
-are ordered fine before coarse and then by B. A coarse B below 64 only comes
-from noise on an input at FS/8, so it is counted there. The transition level
-below each code is c - A cos(pi C/N), with c and A the centre and amplitude of
-the declared sine and C the count of conversions below the code. The upper
-transition of fine 511 is the range threshold, and that of coarse 510 is the
-transition to coarse 511. DNL and INL are end-point figures in LSB of their
-range, and the INL of a code is taken at its lower transition. A missing code is
-a judged code with no hit.
+The forced modes let every 9-bit code of each range occur, so both ranges are
+judged on codes 1 to 510 of B. Codes 0 and 511 collect the overdrive at either
+end. They must be hit, and their widths are not judged. In the fine sine (-12 to
+112 mV) every input above 99.8 mV lands in fine 511, about 20% of the
+conversions. The transition level below each code is c - A cos(pi C/N), with c
+and A the centre and amplitude of the declared sine and C the count of
+conversions below the code. DNL and INL are end-point figures in LSB of their
+range, between the lower transition of code 1 and the upper transition of code
+510, and the INL of a code is taken at its lower transition. A missing code is a
+judged code with no hit.
 
-A record is rejected unless the sine overdrives both ends of its range and a
-code at the sine's centre, where the density is lowest, expects 100 hits or
-more, which leaves about 0.1 LSB of counting error on a DNL. With 100,000
-conversions the fine sine (-12 to 112 mV) expects 100.3 and the whole sine
-(-10 to 810 mV) 121.3.
+A record is rejected when it holds a word of the other range (a coarse word in
+the fine record, for example from a sine run in the automatic mode), when the
+sine does not overdrive both ends of its range, or when a code at the sine's
+centre, where the density is lowest, expects fewer than 100 hits, which would
+leave more than about 0.1 LSB of counting error on a DNL. With 100,000
+conversions the fine sine expects 100.3 and the coarse sine (-10 to 810 mV)
+121.3.
 
 The noise is computed from the parameters and referred to the input through
 the attenuation w:
@@ -149,33 +155,37 @@ noise_uv       root sum square of the three sources, uV
 dr_db          20 log10(0.8 V / noise)
 =============  =======================================================================
 
-``--table`` writes the range, code, hits, DNL and INL of every judged code.
+``--table`` writes the range, code, hits, DNL and INL of every judged code, 510
+rows a range.
 
 Results
 -------
 
-``make model-check`` runs both sines with 100,000 conversions each on the
-nominal set with noise on (seeds 1 and 2) and the code-density script. The
-figures below come from that run on the ideal parameter set, not from a
-simulation of the circuit, so no corner applies.
+``make model-check`` runs the model bench's model part on the nominal set
+(``benches/model_bench.py --params``): both forced sines with 100,000
+conversions each and noise on (seeds 1 and 2), the code-density script and the
+overlap record (section Model bench). The figures below come from that run on
+the ideal parameter set, not from a simulation of the circuit, so no corner
+applies.
 
 =================  ================  ==================
 Figure             Fine range        Coarse range
 =================  ================  ==================
-DNL, LSB           -0.255 to +0.251  -0.083 to +0.077
-INL, LSB           -0.209 to +0.208  -0.092 to +0.040
+DNL, LSB           -0.255 to +0.251  -0.083 to +0.080
+INL, LSB           -0.285 to +0.169  -0.058 to +0.075
 Missing codes      0                 0
 =================  ================  ==================
 
 noise_uv is 174.25 (kT/C 119.5 uV and comparator 113.6 uV at the input) and dr_db
-73.24 for this set. The spread of the fine DNL (0.076 LSB rms) is the counting
-error of about 100 hits a code, since the noise of about 0.85 fine LSB makes
-each hit a random draw. The same two sines with noise off give DNL within +/-0.018 LSB
-and INL within +/-0.013 LSB, which is the error of the discrete sine phases.
-In the fine sine 55 conversions chose the coarse range and then returned
-coarse 63. The run took 22.1 s of CPU on this machine: 10.3 s for the fine sine
-and 10.9 s for the whole sine, each with its compilation (under 0.1 s), and
-0.9 s for the script.
+73.24 for this set. The spread of the fine DNL is the counting error of about
+100 hits a code, since the noise of about 0.85 fine LSB makes each hit a random
+draw. The same two sines with noise off (``model/run_model.py --mode fine`` and
+``--mode coarse``, ``--noise off``) give DNL within +/-0.018 LSB and INL within
++/-0.011 LSB, which is the error of the discrete sine phases. Fine 511 held
+20,287 of the 100,000 conversions of the fine sine. The overlap figures of the
+nominal set are 1, 0, 4 and 4 (fine error, missing fine words, coarse error,
+automatic error). The run took 22.1 s of CPU on this machine, of which the
+overlap record took 0.2 s.
 
 Parameter decks
 ---------------
@@ -268,12 +278,53 @@ Model bench
 
 The model bench (``[[bench]] model`` of signoff/baira.toml, the command
 benches/model_bench.py) runs the three parameter decks, then the model with
-noise on over the fine sine (-12 to 112 mV) and the whole sine (-10 to
-810 mV), 100,000 conversions each, and the code-density script. It prints the
-script's figures. The two sines are seeded with 2s + 1 and 2s + 2 from the
-sample's seed s (SIGNOFF_SEED, 0 on a plain run). The bench's folder keeps
-model_params.txt, both records (fine_sine.txt, whole_sine.txt), the per-code
-table code_density.csv and each deck's netlist and log.
+noise on over the fine sine (-12 to 112 mV) in the fine-only mode and the
+coarse sine (-10 to 810 mV) in the coarse-only mode, 100,000 conversions each,
+and the code-density script. It prints the script's figures. The two sines are
+seeded with 2s + 1 and 2s + 2 from the sample's seed s (SIGNOFF_SEED, 0 on a
+plain run).
+
+It then converts one record of DC inputs on the same parameters with the
+model's noise and kT/C off, so the figures depend on the parameters alone:
+
+=========================  =============  ===================  ===========
+Inputs                     Mode           Step                 Count
+=========================  =============  ===================  ===========
+50.098 mV (mid-fine)       automatic                           1
+75 to 110 mV               fine only      0.1 mV               351
+75 to 110 mV               coarse only    0.1 mV               351
+75 to 115 mV               automatic      0.1 mV               401
+=========================  =============  ===================  ===========
+
+Every error is the word less the ideal 12-bit code, floor(input / 195.3125 uV),
+less the same difference of the mid-fine reference, in 12-bit LSB. A fine-only
+word of 511 is the clip (above 99.8 mV less the offset) and is not judged. An
+offset of 8 mV either way moves the range decision to 79.5 or 95.5 mV, both
+inside the automatic sweep. The bench fails when the reference chose the coarse
+range or a forced conversion left its range.
+
+========================  ==========================================================  =====
+Figure                    Meaning                                                     Limit
+========================  ==========================================================  =====
+overlap_fine_error_lsb    worst error of the fine-only words below 511                2
+overlap_fine_missing      words 448 to 510 that the fine-only sweep never gives       0
+overlap_coarse_error_lsb  worst error of the coarse-only words                        12
+overlap_auto_error_lsb    worst error of the automatic words                          12
+========================  ==========================================================  =====
+
+The limits are the specification's fine and coarse error limits. Each figure is
+judged by a row of the project's own in signoff/baira.toml, named as the figure
+without _lsb, with 8 samples at each corner. An ideal coarse word 8B + 4 lies
+-3 to +4 codes from the ideal 12-bit code, and the reference's own quantization
+adds up to one code, so a correct converter reads up to 5 on both coarse
+figures and 1 on the fine one. Three inputs of each sweep (75.0, 87.5 and
+100.0 mV) lie exactly on transitions of the 12-bit code, where a noiseless
+comparator sees zero, so the nominal set reads one code low there.
+
+The bench's folder keeps model_params.txt, the records (fine_sine.txt,
+coarse_sine.txt, overlap.txt), the per-code table code_density.csv and each
+deck's netlist and log. ``--params FILE --out DIR`` runs the model part alone on
+a parameter file.
 
 ``make model-bench CORNER=fast_hot SAMPLES=8`` runs it outside sign-off into
 build/model-bench.
@@ -382,6 +433,45 @@ to 21 s under the same conditions, so the longer transient (820 against
 750 ns) costs less than the spread of the machine. With three or four runs
 beside each other a run took 61 to 83 s, and the 27 runs of a sign-off (the
 plain runs and 8 samples at each corner) took 31.5 CPU minutes.
+
+The DNL and INL above come from the sines in the automatic mode, judged on fine
+codes 1 to 511 and coarse codes 64 to 510, before the forced modes. The forced
+sines and the overlap record were run with ``signoff sim signoff/baira.toml
+model --corner typical --out build/model-bench/typical``, which ran the plain
+run and the rows' 8 samples, and with ``--corner slow_cold --samples 2``. They
+gave these model figures:
+
+==============================  ================  ================  ================  ================
+Figure                          typical, plain    typical,          slow_cold, plain  slow_cold,
+                                                  8 samples                           2 samples
+==============================  ================  ================  ================  ================
+DNL, LSB                        -0.211 to +0.166  -0.265 to +0.223  -0.197 to +0.178  -0.246 to +0.243
+INL, LSB                        -0.188 to +0.159  -0.265 to +0.268  -0.165 to +0.160  -0.332 to +0.215
+Missing codes                   0                 0                 0                 0
+noise_uv                        110.07            109.76 to 110.55  99.66             99.66 to 99.80
+dr_db                           77.228            77.191 to 77.253  78.092            78.079 to 78.091
+Reference error, 12-bit LSB     -1                -8 to +6          0                 +1, +4
+overlap_fine_error_lsb          1                 1                 1                 1
+overlap_fine_missing            0                 0                 0                 0
+overlap_coarse_error_lsb        5                 5                 4                 4 to 5
+overlap_auto_error_lsb          5                 5                 4                 4 to 5
+==============================  ================  ================  ================  ================
+
+The fine range sets the DNL and INL, as before. In the typical plain run the
+coarse range read -0.144 to +0.079 LSB of DNL and -0.111 to +0.081 LSB of INL
+over codes 1 to 510. Every overlap row is met with a margin of at least 7 codes
+on the coarse figures and 1 code on the fine error. The plain run at typical
+took 52.2 s of CPU with three or four runs beside it: 13.4 s for the weights
+testbench, 14.7 s for the comparator, 4.0 s for the noise testbench and 20.1 s
+for the two forced sines, the script and the overlap record. The nine runs
+together took 8.0 CPU minutes (7 min 56 s of user time). The slow_cold runs,
+two at a time, took 57.2 to 58.5 s each.
+
+.. figure:: baira_transfer.png
+
+   Words of the model with its noise off over 75 to 115 mV in the three modes,
+   with the parameters of the plain typical run above. The lower plot is the
+   word less the ideal 12-bit code, before the reference error (-1) is taken off.
 
 The agreement bench, plain run at each corner, gives these words (transistors /
 model). The first three inputs are converted in the fine range and the others in
