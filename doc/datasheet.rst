@@ -185,8 +185,9 @@ Range selection
      - {B, 100} from 4 to 4092 over the whole scale, a linear 9-bit mode
 
 The pins are sampled on the rising edge that starts a conversion and held to
-its end, so a change takes effect at the next conversion. PD clears the held
-mode. The forced modes keep the 12-cycle timing: the range cycle still runs and
+its end, so a change takes effect at the next conversion. They have no
+synchroniser and must be stable from 8.3 ns before to 8.3 ns after that edge.
+PD clears the held mode. The forced modes keep the 12-cycle timing: the range cycle still runs and
 its decision is ignored.
 
 In the range cycle 448 of the 512 units of the P array go to VRF, which sets
@@ -219,6 +220,92 @@ with the others by the convert bench, so no word needs to be discarded.
    PD, VALID, the cycle mean of the VDDA current, the bias node and both top
    plates around a release at 0.5 us (design deck wake_waveform of the design
    configuration, typical, extracted array).
+
+Supplies and loading
+--------------------
+
+The table gives the mean draw of each supply over six conversions after the
+wake-up (96.0, 104.0, 83.5, 400.8, 91.4 and 761.7 mV, automatic range) at
+typical, from the convert_typical bench on the transistors with the extracted
+array. A negative figure is current that the pin sinks. The bias current flows
+into IBIAS from the bench's source on VDDA and is part of the VDDA figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 24 20
+
+   * - Supply
+     - Level
+     - Mean current
+     - Power
+   * - VDDA
+     - 1.2 V
+     - 39.05 uA
+     - 46.86 uW
+   * - VDDD
+     - 1.2 V
+     - 0.54 uA
+     - 0.65 uW
+   * - VRH
+     - 1.0 V
+     - 5.05 uA
+     - 5.05 uW
+   * - VRF
+     - 0.3 V
+     - 0.04 uA
+     - 0.01 uW
+   * - VRL
+     - 0.2 V
+     - -5.02 uA
+     - -1.00 uW
+   * - VCM
+     - 0.7 V
+     - -0.66 uA
+     - -0.46 uW
+   * - IBIAS (in VDDA)
+     - 
+     - 5.02 uA
+     - 
+   * - Total
+     - 
+     - 
+     - 51.1 uW
+
+The analog supply and references take 50.5 uW, the figure of the power row.
+With the logic the macro draws 51.1 uW, or 51.1 pJ a conversion at 1 MS/s.
+With the dynamic range of 77.2 dB at typical, the figure of merit
+DR + 10 log10(fs/2 / P) is 177.1 dB (75.6 dB and 175.5 dB with the worst
+corner's dynamic range).
+
+VRH and VRL carry the charge of the coarse bit trials, so VRL must sink
+current. VRF is used by the range cycle and the fine bits. Its charge depends
+on the input, because the top plates float while every P bottom plate leaves
+VINP at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Charge delivered by VRF
+     - 19.6 mV (fine)
+     - 761.7 mV (coarse)
+   * - range cycle
+     - 0.24 pC
+     - -0.48 pC
+   * - whole conversion
+     - 0.97 pC
+     - -0.55 pC
+
+A reference line shared by N columns must absorb up to N times 0.5 pC on the
+edge that starts the range cycle, which the range overlap tolerates up to an
+error of 12.5 mV at the input.
+
+VINP samples 6.49 pF at typical (7.19 pF at slow_cold, 5.85 pF at fast_hot),
+measured as the charge that a 10 mV step draws in the middle of the sampling
+phase (design deck input_capacitance of the design configuration, extracted
+array). It is the P array and its switches, with the top plates held at VCM.
+A column driver with 1 kOhm of output resistance settles it with a time
+constant of about 7 ns, and the two sampling cycles give 167 ns.
 
 Results
 -------

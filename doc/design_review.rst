@@ -183,3 +183,77 @@ findings. The last three rows are repairs found in the landed work itself.
        converter's timing and measures the pedestal at the range decision,
        and the model adds it to the sampled term
      - model_agreement at the three corners (0, 0 and 1 LSB)
+   * - 18: a forced-fine sine from -12 to 112 mV puts every input above
+       99.8 mV into code 511, about 20% of the conversions, so its DNL reads
+       about +120 LSB, and a density script that rejects one-range records
+       voids every model row
+     - serious
+     - In the forced modes code 511 of either range is the overdrive bin like
+       code 0, counted as present when hit and not judged for width, so DNL
+       and INL cover codes 1 to 510 of each range. The script reads a record
+       of one range and rejects one of the wrong range for its window
+     - dnl, inl and missing_codes at every corner and sample, and the
+       script's known-answer tests
+   * - 19: with 1 mV of offset a forced-fine word at 99.5 mV clips at 511
+       against an ideal of 509, -3 after the mid-fine error is removed, and at
+       +8 mV the automatic decision moves below a sweep that starts at 80 mV
+     - serious
+     - The forced-fine sweep runs from 75 to 110 mV and judges only words
+       below 511, and every word from 448 to 510 must appear. The automatic
+       sweep runs from 75 to 115 mV
+     - the four overlap rows of the model bench, the project's own rows
+   * - 20: the bias-switch and band-limit faults patch schematics, so once
+       their cells are drawn the benches simulate the unpatched extraction
+     - serious
+     - A fault in a drawn cell patches its layout script and its schematic
+       together, with a build step that redraws the GDS
+     - pending: no cell but the array is drawn yet
+   * - 21: with the threshold at 87.5 mV the corner inputs no longer cross
+       the range boundary, and the agreement never compares the forced modes
+     - serious
+     - convert converts 83.496 mV (fine code 427) in place of 400.8 mV;
+       convert_typical and the agreement convert 83.496 and 91.406 mV (coarse
+       code 58) in place of 200.8 and 586.7 mV. The agreement's transistor
+       run goes on with 50.098 mV automatic, 89.94 and 98.93 mV fine only and
+       10.16 and 700.78 mV coarse only
+     - convert, convert_typical, the agreement and its two forced-range rows
+       at the three corners
+   * - 22: rows planned for drawn cells could not fail, while 2 fF of
+       asymmetry on a latch node moves the converter's trip by 1.6 mV
+     - serious
+     - Each drawn cell gets a row that its drawing can break (latch trip
+       point, preamplifier input capacitance, sampler charge difference,
+       bitswitch settling with its own load)
+     - pending: the cells are not drawn yet
+   * - 23: at 6 s a cycle the run-time table came to 194 CPU minutes against
+       170
+     - minor
+     - The converter is held to 4.8 s a cycle, the separate modes bench is
+       dropped and the whole run is budgeted at 180 CPU minutes
+     - the CPU times in the README
+   * - 24: a comparator input capacitance of 0.3 pF left nothing for the
+       sampler and the wires within the 0.65 pF line
+     - minor
+     - Comparator 0.28 pF, sampler 0.03 pF, wires 0.04 pF
+     - pending: the preamplifier's row once it is drawn
+   * - 25: the planned modes bench had no mid-fine reference and inputs on
+       transitions (700 mV on a coarse transition, 99 mV 23 uV below a fine
+       one)
+     - minor
+     - The code-centre inputs of finding 21, with a mid-fine reference ahead
+       of the forced conversions
+     - the agreement's forced-range rows
+   * - 26: one bitswitch row covered one of the drawn sizes
+     - minor
+     - The settling deck runs on each drawn size with its own group's load
+     - pending: the bitswitches are not drawn yet
+   * - 27: without its band-limiting capacitors the redesigned preamplifier
+       leaves the dynamic range at 72.35 dB at fast_hot, which meets the
+       70 dB row, so the fault can't fail dynamic_range
+     - minor
+     - The 74 dB stretch line becomes a goal of the project's own
+       configuration, and the fault is aimed at the goals check. The
+       sign-off refuses a fault aimed at that check, so the fault stays in
+       the pending list as a miss with the reason and its figures
+     - the goal in the sign-off run, and ``make model-fault``
+
