@@ -303,21 +303,22 @@ offset of 8 mV either way moves the range decision to 79.5 or 95.5 mV, both
 inside the automatic sweep. The bench fails when the reference chose the coarse
 range or a forced conversion left its range.
 
-========================  ==========================================================  =====
-Figure                    Meaning                                                     Limit
-========================  ==========================================================  =====
-overlap_fine_error_lsb    worst error of the fine-only words below 511                2
-overlap_fine_missing      words 448 to 510 that the fine-only sweep never gives       0
-overlap_coarse_error_lsb  worst error of the coarse-only words                        12
-overlap_auto_error_lsb    worst error of the automatic words                          12
-========================  ==========================================================  =====
+=============================  ==========================================================  =====
+Figure                         Meaning                                                     Limit
+=============================  ==========================================================  =====
+overlap_fine_error_lsb         worst error of the fine-only words below 511                2
+overlap_fine_missing           words 448 to 510 that the fine-only sweep never gives       0
+overlap_coarse_error_lsb       worst error of the coarse-only words                        12
+overlap_auto_fine_error_lsb    worst error of the automatic words in the fine range        2
+overlap_auto_coarse_error_lsb  worst error of the automatic words in the coarse range      12
+=============================  ==========================================================  =====
 
 The limits are the specification's fine and coarse error limits. Each figure is
 judged by a row of the project's own in signoff/baira.toml, named as the figure
 without _lsb, with 8 samples at each corner. An ideal coarse word 8B + 4 lies
 -3 to +4 codes from the ideal 12-bit code, and the reference's own quantization
 adds up to one code, so a correct converter reads up to 5 on both coarse
-figures and 1 on the fine one. Three inputs of each sweep (75.0, 87.5 and
+figures and 1 on both fine ones. Three inputs of each sweep (75.0, 87.5 and
 100.0 mV) lie exactly on transitions of the 12-bit code, where a noiseless
 comparator sees zero, so the nominal set reads one code low there.
 
@@ -456,6 +457,13 @@ overlap_fine_missing            0                 0                 0           
 overlap_coarse_error_lsb        5                 5                 4                 4 to 5
 overlap_auto_error_lsb          5                 5                 4                 4 to 5
 ==============================  ================  ================  ================  ================
+
+The automatic figure above judged both ranges' words against 12. It was then
+split by range, so the automatic words below the decision are held to the fine
+limit. A plain run at typical after the split (``signoff sim
+signoff/baira.toml model --corner typical --samples 0``) gave
+overlap_auto_fine_error_lsb 1 and overlap_auto_coarse_error_lsb 5, with every
+other figure as in the first column.
 
 The fine range sets the DNL and INL, as before. In the typical plain run the
 coarse range read -0.144 to +0.079 LSB of DNL and -0.111 to +0.081 LSB of INL
