@@ -4,7 +4,7 @@ BAIRA 12-bit SAR ADC macro
 BAIRA is a pseudo-12-bit charge-redistribution SAR ADC hard macro on IHP
 SG13G2 for the column-shared readout of a capsule-endoscope image sensor. It
 converts a 0 to 0.8 V column signal at 1 MS/s from a 12 MHz clock. One
-comparison against FS/8 picks the range, and a 9-bit search then resolves
+comparison near FS/8 picks the range, and a 9-bit search then resolves
 either the whole scale in 1.5625 mV steps (coarse) or its bottom eighth in
 195.3 uV steps (fine). The fine step is one 12-bit LSB, so a fine result is
 the word {000, B} and a coarse result is {B, 100}, the middle of its eight

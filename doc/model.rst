@@ -350,9 +350,19 @@ Planted fault
 tests/faults/preamp_band_limit_left_out.patch deletes the band-limiting
 capacitors XBANDP and XBANDN from baira_preamp. The preamplifier's noise
 bandwidth is then set by its loads and the latch's input alone, and the
-comparator's .noise estimate rises. Its [[fault]] entry aims it at
-dynamic_range. ``make model-fault`` runs the model bench at the three corners
-in a patched copy of the committed tree under build/fault.
+comparator's .noise estimate rises. Without the capacitors the dynamic range
+still meets the 70 dB row, so the project holds the worst corner's figure
+(spec.dynamic_range) to the 74 dB stretch line with a goal of its own
+configuration, and the [[fault]] entry is aimed at the goals check. The
+sign-off refuses a fault aimed at that check ("not a check that can catch a
+fault"), so the entry stays in the pending list as a miss.
+
+``make model-fault`` runs the model bench at the three corners in a patched
+copy of the committed tree under build/fault. After the forced sines and the
+overlap record were added it gave noise_uv 157.51, 141.99 and 193.03 uV and
+dr_db 74.116, 75.017 and 72.349 dB at typical, slow_cold and fast_hot, so
+fast_hot falls below the goal. The overlap figures and the linearity were the
+same as without the fault.
 
 Results at the corners
 ----------------------
