@@ -361,8 +361,7 @@ fault"), so the entry stays in the pending list as a miss.
 copy of the committed tree under build/fault. After the forced sines and the
 overlap record were added it gave noise_uv 157.51, 141.99 and 193.03 uV and
 dr_db 74.116, 75.017 and 72.349 dB at typical, slow_cold and fast_hot, so
-fast_hot falls below the goal. The overlap figures and the linearity were the
-same as without the fault.
+fast_hot falls below the goal.
 
 Results at the corners
 ----------------------
