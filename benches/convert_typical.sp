@@ -43,7 +43,7 @@ XBENCH signal vinn_src pd_src mode1_src mode0_src vrh_src vrf_src vrl_src vcm_sr
 .control
 save v(valid) v(range) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6)
 + v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(pd_src) v(vdda) v(vddd) v(signal) v(vinn_src)
-+ i(vdda) i(vddd) i(vrh) i(vrf) i(vrl) i(vcm) i(v.xbench.xib.vsense)
++ i(vdda) i(vddd) i(vrh) i(vrf) i(vrl) i(vcm)
 run
 let conversions = 8
 source $ROOT/benches/read_codes.ctl
@@ -62,21 +62,18 @@ echo "power_uw = $&power"
 
 * each supply, for the datasheet; the bias pin's current is part of vdda's
 meas tran i_vddd avg i(vddd) from=$&t_from to=$&t_to
-meas tran i_bias avg i(v.xbench.xib.vsense) from=$&t_from to=$&t_to
 let vdda_power = -supply_a*i_vdda*1e6
 let vddd_power = -supply_d*i_vddd*1e6
 let vrh_power = -1.0*i_vrh*1e6
 let vrf_power = -0.3*i_vrf*1e6
 let vrl_power = -0.2*i_vrl*1e6
 let vcm_power = -0.7*i_vcm*1e6
-let bias_current = i_bias*1e6
 echo "vdda_uw = $&vdda_power"
 echo "vddd_uw = $&vddd_power"
 echo "vrh_uw = $&vrh_power"
 echo "vrf_uw = $&vrf_power"
 echo "vrl_uw = $&vrl_power"
 echo "vcm_uw = $&vcm_power"
-echo "ibias_ua = $&bias_current"
 
 * charge that vrf delivers in the range cycle and over a whole conversion, for
 * the fine 19.629 mV and the coarse 761.7 mV inputs; the range cycle is the

@@ -7,9 +7,7 @@
 VRAIL rail VSS {vdd}
 IREF gate VSS 5u
 XMREF gate gate rail rail sg13_lv_pmos w=4u l=2u
-XMOUT drain gate VDDA VDDA sg13_lv_pmos w=4u l=2u
-* bias current sense
-VSENSE drain IBIAS 0
+XMOUT IBIAS gate VDDA VDDA sg13_lv_pmos w=4u l=2u
 CPIN IBIAS VSS 1p ic={pin0}
 .ends bench_ibias
 

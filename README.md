@@ -2,15 +2,19 @@
 
 BAIRA is a pseudo-12-bit charge-redistribution SAR ADC hard macro on IHP SG13G2
 for the column-shared readout of a capsule-endoscope image sensor. It converts a
-0 to 0.8 V column signal at 1 MS/s from a 12 MHz clock. One comparison against
+0 to 0.8 V column signal at 1 MS/s from a 12 MHz clock. One comparison near
 FS/8 picks the range, and a 9-bit search then resolves either the whole scale in
 1.5625 mV steps or its bottom eighth in 195.3 uV steps, which gives 70 dB of
 dynamic range from a 9-bit array. A power-down pin stops every static current
 and the first conversion after release ends within 2 us.
 
 The range decision and the search use the same comparator, the same top plates
-and the same reference VRF. A static offset therefore moves the FS/8 threshold
+and the same reference VRF. A static offset therefore moves the range threshold
 and every code together, and codes stay consistent across the range boundary.
+The threshold sits at 87.5 mV (7/8 of FS/8) while the fine range reaches
+100 mV, so a range decision up to 12.5 mV wrong still gives a right word. Two
+static pins, RANGE_MODE[1:0], select the automatic range (00 or 11), the fine
+range alone (01) or the coarse range alone (10).
 
 ## Block diagram
 
@@ -23,7 +27,7 @@ and every code together, and codes stay consistent across the range boundary.
  VINN ─1k─[sampler]─ BN ─[N array, plates joined]─ TOPN ───────────────────┼──┘
  VCM ─────[sampler: top plates to VCM]                                     │
  IBIAS ───[gated bias mirror]── NBIAS ── preamp tail                       │
- CLK, PD ─[SAR logic]─ SMP ─[nonoverlap]─ SIN, SINB, REF, REFB ─▶ bitswitches, sampler
+ CLK, PD, RANGE_MODE ─[SAR logic]─ SMP ─[nonoverlap]─ SIN, SINB, REF, REFB ─▶ bitswitches, sampler
                      ─ TOP, HI[9:0], COARSE, LEN, PDA ─▶ switch drivers, comparator, bias
                      ─ DATA[11:0], RANGE, VALID
 ```
@@ -37,7 +41,7 @@ and every code together, and codes stay consistent across the range boundary.
 | baira_refsel | VREFH from VRH or VRF |
 | baira_preamp, baira_latch | NMOS-pair preamplifier with band-limiting load, StrongARM latch with SR hold |
 | baira_bias | diode input on IBIAS, gated by PDA |
-| baira_sar | SystemVerilog sequencing, range flag, word assembly, power-down |
+| baira_sar | SystemVerilog sequencing, range flag and mode, word assembly, power-down |
 | baira_comparator, baira_analog, baira_digital, baira_adc | parents |
 
 A fine result is the word {000, B} and a coarse result {B, 100}.
@@ -189,6 +193,7 @@ design/baira_design.toml, one deck at one corner or each block's shortest
 testbench at the four crossings:
 
     make design DECK=latch_delay CORNER=slow_cold
+    make design DECK=input_capacitance CORNER=typical
     make crossings
 
 `make array` runs the array's own sign-off (DRC, LVS and the extracted
@@ -196,7 +201,7 @@ weights), and `make picture` draws its PNG for its page from the built GDS.
 
 The model, the logic and the flow have targets of their own:
 
-    make model-check                  model on the ideal parameter set, both sines
+    make model-check                  model on the ideal parameter set, both forced sines and the overlap record
     make model-bench CORNER=fast_hot  parameter decks and the model bench at one corner
     make agreement CORNER=typical     transistors against the model, eight inputs
     make model-fault                  the planted preamplifier fault through the model bench
