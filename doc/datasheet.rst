@@ -313,17 +313,19 @@ Results
 -------
 
 Every row of the specification is met at every corner it names. The table
-comes from the clean-clone CI run of commit 0a663e9, the sign-off run of
+comes from the clean-clone CI run of commit 5fcee6d, the sign-off run of
 signoff/baira.toml. The corners
 are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and
 fast_hot (ff, 1.32 V, 85 C, bcs passives), and the offset and model rows add
 16 and 8 mismatch samples at each corner. Error rows are in 12-bit LSB
 (195.3 uV), the model's DNL, INL and agreement rows in LSB of the selected
-range. The sign-off labels its figures "on the schematic" because cells other
-than the array have no layout, while every converter figure comes from the
-whole converter with the extracted array and the logic under co-simulation.
-The model takes its weights, pedestal, offset and noise from decks on the same
-circuit at the same corner and sample. doc/results_table.py writes the table from the spec table
+range. Rows marked (own) are the project's own rows for the forced ranges and
+the overlap, held to the specification's error limits. The sign-off labels
+its figures "on the schematic" because cells other than the array have no
+layout, while every converter figure comes from the whole converter with the
+extracted array and the logic under co-simulation. The model takes its
+weights, pedestal, offset and noise from decks on the same circuit at the same
+corner and sample. doc/results_table.py writes the table from the spec table
 that the run leaves (spec/table.md), and ``make plots RUN=...`` draws the
 curves below from the same run.
 
@@ -334,8 +336,15 @@ and -1.95 to 2.93 mV at fast_hot. The total fine-range noise at the input is
 110.1, 99.7 and 133.3 uV at the three corners, so the dynamic range is 77.2,
 78.1 and 75.6 dB. The comparator's part of it is a .noise estimate of the
 preamplifier and the latch at its evaluation point, because ngspice has no
-periodic noise analysis. The power is 50.4 uW at 1.2 V and 1 MS/s, and the
+periodic noise analysis. The power is 50.5 uW at 1.2 V and 1 MS/s, and the
 analog supply draws 0.159 uA in power-down at fast_hot.
+
+The forced ranges were converted on the transistors at the three corners,
+after the agreement's eight automatic inputs and a mid-fine reference. The
+fine-only words of 89.94 and 98.93 mV lie within 1 code and the coarse-only
+words of 10.16 and 700.78 mV within 3 codes of the ideal after the
+reference's error is removed. The model gave the same thirteen words at
+typical and slow_cold, and at fast_hot three fine words one code lower.
 
 Linearity
 ---------
@@ -346,24 +355,31 @@ Linearity
    100,000 conversions of a sine in each range (model bench, typical, plain
    run of the clean-clone CI run, parameters from the extracted array).
 
-The model drives a sine of -12 to 112 mV over the fine range and one of -10 to
-810 mV over the whole range, with the comparator's noise and kT/C on. Fine
-codes 1 to 511 and coarse codes 64 to 510 are judged. Over the plain runs and
-8 mismatch samples at each corner the DNL lies within -0.31 to +0.25 LSB and
-the INL within -0.34 to +0.28 LSB, and no code is missing. The spread is set by
-counting about 100 hits a code, because the array's own DNL is about 0.1 LSB
-at its largest.
+The model drives a sine of -12 to 112 mV in the fine-only mode and one of -10
+to 810 mV in the coarse-only mode, with the comparator's noise and kT/C on.
+Codes 1 to 510 of each range are judged, while codes 0 and 511 collect the
+overdrive. Over the plain runs and 8 mismatch samples at each corner the DNL
+lies within -0.31 to +0.25 LSB and the INL within -0.33 to +0.27 LSB, and no
+code is missing. The spread is set by counting about 100 hits a code, because
+the array's own DNL is about 0.1 LSB at its largest.
 
 .. figure:: baira_transfer.png
 
-   Transfer across the range boundary on the model with its noise off, with
-   the typical parameters of the same run.
+   Transfer from 75 to 115 mV in the three modes, and each word less the ideal
+   12-bit code, on the model with its noise off, with the typical parameters
+   of the same run.
 
-Below FS/8 the word counts fine LSB. Above it each coarse code is the middle of
-its eight 12-bit codes. The range decision and the fine search share the
+In the automatic mode the word counts fine LSB up to the decision at 87.5 mV.
+Above it each coarse code is the middle of its eight 12-bit codes, so a coarse
+word lies -3 to +4 codes from the ideal 12-bit code. The fine-only words
+continue to 511 at 100 mV, and the coarse-only words lie on the automatic
+ones above the decision. The range decision and the fine search share the
 comparator, the top plates and VRF, so the sampling pedestal and the
-comparator's offset (0.16 mV at the input at typical) move the boundary and
-the fine codes together, and no code is lost or repeated across it.
+comparator's offset move the decision and the codes together. With the
+model's noise off, every sample of every corner kept the fine words of the
+overlap within 1 code and the coarse words within 6 codes of the ideal after
+the mid-fine error is removed, and every fine-only word from 448 to 510
+appeared (the overlap rows of the table).
 
 Layout
 ------

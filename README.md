@@ -48,24 +48,26 @@ A fine result is the word {000, B} and a coarse result {B, 100}.
 
 ## Results
 
-Figures from one `.ci/run` on a clean clone of commit 0a663e9. Every row of the specification
-is met at every corner it names, `signoff run signoff/cdac.toml` ended SIGNOFF
-PASS, and `signoff run signoff/baira.toml` ended SIGNOFF OPEN, with only the
-planted preamplifier fault open (see below). Every converter figure comes from
-the whole converter with the extracted array: baira_cdac is built from
-layout/baira_cdac.py and extracted by the sign-off, while every other cell is
-simulated from its schematic (none of them is drawn yet) and the logic runs by
-co-simulation. The sign-off's own table labels these figures as schematic,
-because cells other than the array have no layout. The comparator figure comes
-from the comparator alone, on its schematic. The model's figures come from the
-real-number model with parameters from decks on the same circuit (extracted
-array) at the same corner and sample.
+Figures from one `.ci/run` on a clean clone of commit 5fcee6d. Every row of the
+specification is met at every corner it names, `signoff run signoff/cdac.toml`
+ended SIGNOFF PASS, and `signoff run signoff/baira.toml` ended SIGNOFF OPEN,
+with only the planted preamplifier fault open (see below). Every converter
+figure comes from the whole converter with the extracted array: baira_cdac is
+built from layout/baira_cdac.py and extracted by the sign-off, while every
+other cell is simulated from its schematic (none of them is drawn yet) and the
+logic runs by co-simulation. The sign-off's own table labels these figures as
+schematic, because cells other than the array have no layout. The comparator
+figure comes from the comparator alone, on its schematic. The model's figures
+come from the real-number model with parameters from decks on the same circuit
+(extracted array) at the same corner and sample. Rows marked own are the
+project's own rows in signoff/baira.toml, held to the specification's error
+limits.
 
 | Row | Limit | Worst figure | Corner | Margin | Run |
 |---|---|---|---|---|---|
 | typical_fine_error | 2 LSB | 0 LSB | typical | 2 LSB | convert_typical, extracted array |
 | typical_coarse_error | 12 LSB | 2 LSB | typical | 10 LSB | convert_typical, extracted array |
-| power | 200 uW | 50.4 uW | typical | 149.6 uW | convert_typical, extracted array |
+| power | 200 uW | 50.5 uW | typical | 149.5 uW | convert_typical, extracted array |
 | wake_conversion | 2 us | 1.211 us | slow_cold | 0.789 us | convert, three corners, extracted array |
 | fine_error | 2 LSB | 1 LSB | fast_hot | 1 LSB | convert, three corners, extracted array |
 | coarse_error | 12 LSB | 3 LSB | fast_hot | 9 LSB | convert, three corners, extracted array |
@@ -74,17 +76,25 @@ array) at the same corner and sample.
 | comparator_offset_sigma (stretch) | 2 mV | 1.01 mV sigma | typical | 0.99 mV | comparator, 16 samples, schematic |
 | dnl | +/-0.9 LSB | -0.309 LSB | slow_cold, sample 3 | 0.591 LSB | model, plain and 8 samples at each corner |
 | missing_codes | 0 | 0 | every run | 0 | model, plain and 8 samples at each corner |
-| inl | +/-1.5 LSB | -0.345 LSB | slow_cold, sample 2 | 1.155 LSB | model, plain and 8 samples at each corner |
+| inl | +/-1.5 LSB | -0.332 LSB | slow_cold, sample 2 | 1.168 LSB | model, plain and 8 samples at each corner |
 | dynamic_range | 70 dB | 75.57 dB | fast_hot | 5.57 dB | model, plain at each corner |
 | fine_noise | 253 uV | 133.3 uV | fast_hot | 119.7 uV | model, plain at each corner |
 | dynamic_range_stretch (stretch) | 74 dB | 75.57 dB | fast_hot | 1.57 dB | model, plain at each corner |
 | model_agreement | 1 LSB | 1 LSB | fast_hot | 0 | agreement, three corners, transistors with the extracted array against the model |
-| logic_bench | 0 | 0 failures | no corner | 0 | logic, model with the ideal parameter set, Icarus |
+| logic_bench | 0 | 0 failures of 7321 checks | no corner | 0 | logic, model with the ideal parameter set, Icarus |
 | logic_reset | 0 | 0 unknown outputs | no corner | 0 | logic, reset test in Icarus |
-| logic_setup_slack | 0 ns | 6.255 ns | slow Liberty | 6.255 ns | flow, routed, 5% derate |
-| logic_hold_slack | 0 ns | 0.071 ns | fast Liberty | 0.071 ns | flow, routed, 5% derate |
+| logic_setup_slack | 0 ns | 6.282 ns | slow Liberty | 6.282 ns | flow, routed, 5% derate |
+| logic_hold_slack | 0 ns | 0.080 ns | fast Liberty | 0.080 ns | flow, routed, 5% derate |
 | logic_route_violations | 0 | 0 | | 0 | flow, routed |
 | logic_derate | 5% | 5.0% | | 0 | flow, measured on the arrival at data[0] |
+| forced_fine_error (own) | 2 LSB | 1 LSB | fast_hot | 1 LSB | agreement, three corners, extracted array |
+| forced_coarse_error (own) | 12 LSB | 3 LSB | fast_hot | 9 LSB | agreement, three corners, extracted array |
+| overlap_fine_error (own) | 2 LSB | 1 LSB | every run | 1 LSB | model, noise off, plain and 8 samples at each corner |
+| overlap_fine_missing (own) | 0 | 0 | every run | 0 | model, noise off, plain and 8 samples at each corner |
+| overlap_coarse_error (own) | 12 LSB | 6 LSB | fast_hot, sample 3 | 6 LSB | model, noise off, plain and 8 samples at each corner |
+| overlap_auto_fine_error (own) | 2 LSB | 1 LSB | every run | 1 LSB | model, noise off, plain and 8 samples at each corner |
+| overlap_auto_coarse_error (own) | 12 LSB | 6 LSB | fast_hot, sample 3 | 6 LSB | model, noise off, plain and 8 samples at each corner |
+| goal on spec.dynamic_range (own) | 74 dB | 75.57 dB | fast_hot | 1.57 dB | the dynamic_range row's worst corner |
 | weight_error (signoff/cdac.toml) | 0.1 unit | 0.050 unit | fast_hot | 0.050 unit | cdac_weights, three corners, extracted array |
 
 LSB is a 12-bit LSB (195.3 uV) in the error rows and an LSB of the selected
@@ -92,11 +102,12 @@ range in the model's rows. The offset spans -1.37 to 1.76 mV at typical,
 -1.17 to 1.56 mV at slow_cold and -1.95 to 2.93 mV at fast_hot. The total
 fine-range noise at the input is 110.1, 99.7 and 133.3 uV and the dynamic
 range 77.2, 78.1 and 75.6 dB at typical, slow_cold and fast_hot. The model
-agrees with the transistors word for word at typical and slow_cold, and at
-fast_hot two fine words differ by one code. The model carries the pedestal that
-sampling leaves between the top plates (+144, +72 and +299 uV), without which
-the words differed by two codes at fast_hot (Model page, and the failure note
-Model and transistors two codes apart at fast_hot).
+agrees with the transistors word for word at typical and slow_cold over all
+thirteen agreement inputs, the forced ranges included, and at fast_hot three
+fine words differ by one code. The overlap errors of an ideal converter are
+up to 1 code for fine words and up to 5 for coarse words, because a coarse
+word 8B + 4 lies -3 to +4 codes from the ideal 12-bit code and the mid-fine
+reference adds its own quantization.
 
 Planted faults, each run by the same sign-off:
 
@@ -104,8 +115,8 @@ Planted faults, each run by the same sign-off:
 |---|---|---|
 | IBIAS series switch left out of baira_bias | powerdown_current | caught, 5.26 uA at fast_hot |
 | one BP8 unit on the BP7 track in the layout | LVS of baira_cdac | caught |
-| coarse words padded with 000 in the logic | logic_bench | caught, 48 failures |
-| band-limiting load left out of the preamplifier | dynamic_range | not caught, listed in signoff/pending: noise_uv rises to 193.0 uV and dr_db falls to 72.35 dB at fast_hot, which still meets 70 dB and misses only the 74 dB stretch line |
+| coarse words padded with 000 in the logic | logic_bench | caught, 159 failures |
+| band-limiting load left out of the preamplifier | the goal on spec.dynamic_range | not judged, listed in signoff/pending: the sign-off answers a fault aimed at the goals check with "not a check that can catch a fault". `make model-fault` stands in and gave dr_db 72.35 dB at fast_hot (74.12 at typical, 75.02 at slow_cold), below the goal's 74 dB |
 
 The array passes the kit's DRC with no error and matches its schematic in LVS.
 It covers 24,961 um2. On the extracted array each top plate's capacitance to
@@ -122,50 +133,47 @@ ngspice has no periodic noise analysis. Each block's shortest testbench was
 also run once at the four crossings of the design configuration (slow and cold
 with typical passives, fast and hot at 1.08 V, slow devices with bcs passives,
 fast devices with wcs passives), and every figure met its budget or row there.
-The results are in the Crossings page of doc/. The datasheet is doc/datasheet.rst.
+Those runs predate the range overlap. The results are in the Crossings page of
+doc/. The datasheet is doc/datasheet.rst, with the supply table, the charge
+drawn from VRF and the capacitance that VINP samples.
 
 The macro has no feedback amplifier and no self-biased block, so no stability
 or start-up row applies. The wake-up is shown by wake_conversion.
 
 ## Run times
 
-CPU time of one ngspice run, one thread, on the extracted array. The
-transistor benches were measured with `/usr/bin/time` around `signoff sim` on
-this machine after the driver rework. The model, agreement, logic and flow
-figures are the CPU times that the benches print in the clean-clone CI run,
-with eight runs side by side.
+CPU time of one ngspice run, one thread, on the extracted array, from the
+clean-clone CI run of commit 5fcee6d, in which up to eight runs shared the
+8-core machine. The deck runs are timed from their folders' file times, which
+stand for their CPU time because each single-threaded run had a core of its
+own. The
+model and agreement figures are the CPU times that the benches print.
 
 | Bench | Simulated | CPU time |
 |---|---|---|
-| convert_typical, typical | 8.3 us, 100 clock cycles | 418 s (4.2 s a cycle) |
-| convert, typical | 6.3 us, 76 cycles | 351 s (4.6 s a cycle) |
-| convert, slow_cold | 6.3 us, 76 cycles | 349 s (4.6 s a cycle) |
-| convert, fast_hot | 6.3 us, 76 cycles | 355 s (4.7 s a cycle) |
-| offset, one sample | 1.28 us | 72 s at slow_cold, 74 s at typical, 76 s at fast_hot |
-| comparator, one sample | comparator alone | 17 s |
-| powerdown, fast_hot, and its fault rerun | 1 us | 32 s each |
-| model, one run | weights, comparator and noise decks, two sines of 100,000 conversions | 57 to 74 s, 29.4 CPU minutes for the 27 runs |
-| agreement, one corner | parameter decks and the eight-input converter run | 508 to 524 s, 25.9 CPU minutes for the three corners |
-| logic | logic bench and reset test in Icarus | under 2 s |
-| flow | ORFS flow and slow and fast timing | about 2.3 CPU minutes |
-| preamplifier fault rerun of dynamic_range | three model runs | about 3 CPU minutes |
+| convert_typical, typical | 8.3 us, 100 clock cycles | 486 s (4.9 s a cycle) |
+| convert, three corners | 6.3 us, 76 cycles | 373 to 397 s (4.9 to 5.2 s a cycle), 19.2 CPU minutes |
+| offset, one sample | 1.28 us | 63 to 91 s, 59.2 CPU minutes for the 48 |
+| comparator, one sample | comparator alone | 16 to 27 s, 5.6 CPU minutes for the 16 |
+| powerdown, fast_hot, and its fault rerun | 1 us | 34 s each |
+| model, one run | weights, comparator and noise decks, two forced sines of 100,000 conversions, the overlap record | 57 to 82 s, 27.6 CPU minutes for the 27 runs |
+| agreement, one corner | parameter decks and the thirteen-input converter run (13.3 us, 160 cycles) | 835 to 887 s, 43.4 CPU minutes for the three corners |
+| logic | logic bench and reset test in Icarus | under 1 s |
+| flow | ORFS flow and slow and fast timing | 140 s |
 | signoff/cdac.toml, DRC, LVS, extraction, weights and the layout fault | | about 20 s |
 
-The transistor benches, faults included, add up to about 89 CPU minutes: 48
-offset runs (58 minutes), the three convert runs (18), convert_typical (7),
-the 16 comparator runs (5) and the two powerdown runs (1). The plan's budget
-is 100, and 30 for the model bench, 25 for the agreement and 10 for the logic
-and flow. In the CI run, where eight runs shared the machine, the agreement
-took 0.9 minutes more than its line; a model run alone took 65 s. The first cut of the converter took about 133 CPU minutes.
-The cut comes from making the sampling non-overlap once in baira_nonoverlap,
-which removed 230 transistors from the bitswitches and the sampler, and from
-decks that release PD at 40 ns. ngspice holds the truncation tolerance at 1
-whenever XSPICE devices are in the circuit, so the default tolerance is no
-lever for the converter decks.
+The transistor benches, faults included, add up to about 93 CPU minutes
+against the plan's 95. The model bench took 27.6 against 30, and the logic
+and flow 2.4 against 5. The agreement took 43.4 CPU minutes against its line
+of 30: its transistor run now converts thirteen inputs from a power-down
+release, 160 clock cycles, and at 5.0 to 5.2 s a cycle under a full machine
+that alone costs more than the line. The whole run still stays inside the
+plan's total. A converter cycle cost 4.2 to 4.7 s when fewer runs shared the
+machine, so the cycle costs here include the machine's load.
 
-The whole `.ci/run` on a clean clone of commit 0a663e9 took 1616 s of wall
-time on 8 cores and 160 CPU minutes (158.4 user and 1.3 system), against the
-plan's 170, which is about 80 minutes of wall time on 2 cores.
+The whole `.ci/run` on a clean clone of commit 5fcee6d took 1874 s of wall
+time on 8 cores and 167.9 CPU minutes (166.5 user and 1.4 system), against the
+plan's 180, which is about 85 minutes of wall time on 2 cores.
 
 ## Use
 
@@ -203,7 +211,7 @@ The model, the logic and the flow have targets of their own:
 
     make model-check                  model on the ideal parameter set, both forced sines and the overlap record
     make model-bench CORNER=fast_hot  parameter decks and the model bench at one corner
-    make agreement CORNER=typical     transistors against the model, eight inputs
+    make agreement CORNER=typical     transistors against the model, thirteen inputs in three modes
     make model-fault                  the planted preamplifier fault through the model bench
     make logic-bench                  self-checking logic bench and reset test
     make flow                         stock OpenROAD flow on the logic, slow and fast timing
