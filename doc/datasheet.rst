@@ -186,8 +186,9 @@ Range selection
 
 The pins are sampled on the rising edge that starts a conversion and held to
 its end, so a change takes effect at the next conversion. They have no
-synchroniser and must be stable from 8.3 ns before to 8.3 ns after that edge.
-PD clears the held mode. The forced modes keep the 12-cycle timing: the range cycle still runs and
+synchroniser, so a change must not come close to that edge. The logic is timed
+for a change that settles within 8.3 ns after any rising edge of CLK. PD
+clears the held mode. The forced modes keep the 12-cycle timing: the range cycle still runs and
 its decision is ignored.
 
 In the range cycle 448 of the 512 units of the P array go to VRF, which sets
@@ -298,9 +299,9 @@ VINP at once.
      - 0.97 pC
      - -0.55 pC
 
-A reference line shared by N columns must absorb up to N times 0.5 pC on the
-edge that starts the range cycle, which the range overlap tolerates up to an
-error of 12.5 mV at the input.
+A VRF line shared by N columns must take up to N times 0.5 pC on the edge
+that starts the range cycle. The range overlap tolerates the settling error
+that this leaves, up to 12.5 mV at the input.
 
 VINP samples 6.49 pF at typical (7.19 pF at slow_cold, 5.85 pF at fast_hot),
 measured as the charge that a 10 mV step draws in the middle of the sampling
