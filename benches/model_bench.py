@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import model_parameters  # noqa: E402
 import run_model  # noqa: E402
-from conversion_error import ideal_code  # noqa: E402
+from conversion_error import MID_FINE_UV, ideal_code  # noqa: E402
 
 FINE_SINE_MV = (-12.0, 112.0)
 COARSE_SINE_MV = (-10.0, 810.0)
@@ -25,7 +25,7 @@ FIGURES = ("dnl_lsb", "inl_lsb", "missing_codes", "noise_uv", "dr_db")
 
 # overlap sweeps in 0.1 mV steps; the automatic one holds the range decision at
 # any offset up to 8 mV, and fine 511 is the clip, so its words are not judged
-REFERENCE_MV = 50.098
+REFERENCE_MV = MID_FINE_UV / 1e3
 FORCED_SWEEP = (750, 1100)
 AUTOMATIC_SWEEP = (750, 1150)
 OVERLAP_WORDS = range(448, 511)
