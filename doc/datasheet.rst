@@ -228,7 +228,8 @@ Supplies and loading
 The table gives the mean draw of each supply over six conversions after the
 wake-up (96.0, 104.0, 83.5, 400.8, 91.4 and 761.7 mV, automatic range) at
 typical, from the convert_typical bench on the transistors with the extracted
-array. A negative figure is current that the pin sinks. The bias current flows
+array, in the clean-clone CI run of commit 5fcee6d. ``make convert`` runs the
+same deck, which prints each supply's figure and the charges below. A negative figure is current that the pin sinks. The bias current flows
 into IBIAS from the bench's source on VDDA and is part of the VDDA figure. It
 is the bench's 5 uA reference mirrored one to one, and no deck measures it
 apart from VDDA.

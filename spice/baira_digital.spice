@@ -6,6 +6,7 @@
 XRX_CLK clk_rx CLK VDDD VSS sg13g2_buf_1
 XRX_PD pd_rx PD VDDD VSS sg13g2_buf_1
 XRX_DEC dec_rx DEC VDDD VSS sg13g2_buf_1
+* the mode pins are static and read at one edge a conversion, so the smallest buffer serves
 XRX_MODE1 mode1_rx RANGE_MODE1 VDDD VSS sg13g2_buf_1
 XRX_MODE0 mode0_rx RANGE_MODE0 VDDD VSS sg13g2_buf_1
 
