@@ -4,7 +4,7 @@ BUILD    := build
 VENV     := $(BUILD)/venv
 
 .PHONY: all rtl venv test convert array design crossings tables cdac gds picture model model-check \
-        model-bench agreement model-fault logic-bench flow plots clean
+        model-bench agreement noise-goal logic-bench flow plots clean
 
 all: rtl gds
 
@@ -42,16 +42,9 @@ model-bench: rtl gds
 agreement: rtl gds
 	signoff sim signoff/baira.toml agreement --corner $(CORNER) --out $(BUILD)/agreement/$(CORNER)
 
-# model bench at the three corners in a patched copy of the committed tree
-FAULT_TREE := $(BUILD)/fault/preamp_band_limit_left_out
-
-model-fault: gds
-	rm -rf $(FAULT_TREE) && mkdir -p $(FAULT_TREE)/build/gds
-	git archive HEAD | tar -x -C $(FAULT_TREE)
-	cp $(BUILD)/gds/baira_cdac.gds $(FAULT_TREE)/build/gds/
-	cd $(FAULT_TREE) && patch -p1 < tests/faults/preamp_band_limit_left_out.patch
-	cd $(FAULT_TREE) && signoff sim signoff/baira.toml model --corner typical,slow_cold,fast_hot \
-		--samples 0 -j $(JOBS) --out build/model-bench
+# the band-limit fault's check on this tree: noise estimate at fast_hot against the 74 dB goal
+noise-goal: rtl gds
+	$(PYTHON) benches/noise_estimate.py --goal
 
 # python packages
 venv: $(VENV)/.installed
@@ -61,24 +54,35 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-# array layout
-gds: $(BUILD)/gds/baira_cdac.gds
+# drawn cells
+DRAWN := baira_cdac baira_preamp baira_latch baira_bias
+GDS   := $(DRAWN:%=$(BUILD)/gds/%.gds)
+
+gds: $(GDS)
 
 $(BUILD)/gds/baira_cdac.gds: layout/baira_cdac.py $(VENV)/.installed
 	$(VENV)/bin/python layout/baira_cdac.py --out $@
+
+$(BUILD)/gds/%.gds: layout/%.py layout/kit.py $(VENV)/.installed
+	$(VENV)/bin/python $< --out $@
 
 # drc, lvs and the extracted weights of the array, as in ci
 array: venv gds
 	signoff run signoff/cdac.toml
 
-# picture of the array for its document, committed
-picture: $(BUILD)/gds/baira_cdac.gds
-	$(VENV)/bin/python layout/render.py $< doc/baira_cdac.png
+# pictures of the drawn cells for their documents, committed
+DEVICE_LAYERS := NWell Activ GatPoly PolyRes Metal1 Metal2 Metal3 MIM
+
+picture: gds
+	$(VENV)/bin/python layout/render.py $(BUILD)/gds/baira_cdac.gds doc/baira_cdac.png
+	for cell in $(filter-out baira_cdac,$(DRAWN)); do \
+		$(VENV)/bin/python layout/render.py $(BUILD)/gds/$$cell.gds doc/$$cell.png --size 400 \
+			--layers "$(DEVICE_LAYERS)" || exit 1; done
 
 # tests
 test: venv rtl gds
 	$(VENV)/bin/python -m pytest -q tests
-	$(VENV)/bin/python layout/rules.py $(BUILD)/gds/baira_cdac.gds
+	for gds in $(GDS); do $(VENV)/bin/python layout/rules.py $$gds || exit 1; done
 	yosys -q -p "read_slang rtl/baira_sar.sv; synth -top baira_sar; check -assert"
 
 # reset test and the self-checking bench around the model, in icarus
