@@ -18,20 +18,46 @@ XLCN LCLK GATEB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XLCP LCLK GATEB VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 
 * tail, stacked to cut its leakage in power-down, when the inputs sit at vdda
-XTAIL1 TAIL LCLK TAILMID VSS sg13_lv_nmos w=4u l=0.13u
-XTAIL2 TAILMID LCLK VSS VSS sg13_lv_nmos w=4u l=0.13u
+* drawn as four 2 um fingers, TAIL1 about TAIL in the middle and TAIL2 outside it
+XTAIL1A TAIL LCLK TAILMID VSS sg13_lv_nmos w=2u l=0.13u
+XTAIL1B TAIL LCLK TAILMID VSS sg13_lv_nmos w=2u l=0.13u
+XTAIL2A TAILMID LCLK VSS VSS sg13_lv_nmos w=2u l=0.13u
+XTAIL2B TAILMID LCLK VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * input pair, wl 6 um2 for 2.3 mV pair sigma
 * the latch alone then decides 0.1 mV in 2.2 ns, slow_cold rows of sizing/tables/latch_delay.csv,
 * far inside the 10 ns budget line, so area goes to matching
-XINP DIFFN INP TAIL VSS sg13_lv_nmos w=12u l=0.5u
-XINN DIFFP INN TAIL VSS sg13_lv_nmos w=12u l=0.5u
+* drawn as eight 1.5 um fingers a side in one common-centroid row, written as
+* repeated instances like the extraction, because the kit's model gives a device
+* written with ng less gate capacitance than the same fingers apart.
+* the dummy finger at each end has gate, drain and source on TAIL, so lvs drops it
+XINP1 DIFFN INP TAIL VSS sg13_lv_nmos w=1.5u l=0.5u
+XINP2 DIFFN INP TAIL VSS sg13_lv_nmos w=1.5u l=0.5u
+XINP3 DIFFN INP TAIL VSS sg13_lv_nmos w=1.5u l=0.5u
+XINP4 DIFFN INP TAIL VSS sg13_lv_nmos w=1.5u l=0.5u
+XINP5 DIFFN INP TAIL VSS sg13_lv_nmos w=1.5u l=0.5u
+XINP6 DIFFN INP TAIL VSS sg13_lv_nmos w=1.5u l=0.5u
+XINP7 DIFFN INP TAIL VSS sg13_lv_nmos w=1.5u l=0.5u
+XINP8 DIFFN INP TAIL VSS sg13_lv_nmos w=1.5u l=0.5u
+XINN1 DIFFP INN TAIL VSS sg13_lv_nmos w=1.5u l=0.5u
+XINN2 DIFFP INN TAIL VSS sg13_lv_nmos w=1.5u l=0.5u
+XINN3 DIFFP INN TAIL VSS sg13_lv_nmos w=1.5u l=0.5u
+XINN4 DIFFP INN TAIL VSS sg13_lv_nmos w=1.5u l=0.5u
+XINN5 DIFFP INN TAIL VSS sg13_lv_nmos w=1.5u l=0.5u
+XINN6 DIFFP INN TAIL VSS sg13_lv_nmos w=1.5u l=0.5u
+XINN7 DIFFP INN TAIL VSS sg13_lv_nmos w=1.5u l=0.5u
+XINN8 DIFFP INN TAIL VSS sg13_lv_nmos w=1.5u l=0.5u
 
 * cross-coupled pairs, wl 2 um2 so they add less than the input pair to the offset
-XNCN LATN LATP DIFFN VSS sg13_lv_nmos w=4u l=0.5u
-XNCP LATP LATN DIFFP VSS sg13_lv_nmos w=4u l=0.5u
-XPCN LATN LATP VDDA VDDA sg13_lv_pmos w=4u l=0.5u
-XPCP LATP LATN VDDA VDDA sg13_lv_pmos w=4u l=0.5u
+* 4 um each as two 2 um fingers
+XNCN1 LATN LATP DIFFN VSS sg13_lv_nmos w=2u l=0.5u
+XNCN2 LATN LATP DIFFN VSS sg13_lv_nmos w=2u l=0.5u
+XNCP1 LATP LATN DIFFP VSS sg13_lv_nmos w=2u l=0.5u
+XNCP2 LATP LATN DIFFP VSS sg13_lv_nmos w=2u l=0.5u
+XPCN1 LATN LATP VDDA VDDA sg13_lv_pmos w=2u l=0.5u
+XPCN2 LATN LATP VDDA VDDA sg13_lv_pmos w=2u l=0.5u
+XPCP1 LATP LATN VDDA VDDA sg13_lv_pmos w=2u l=0.5u
+XPCP2 LATP LATN VDDA VDDA sg13_lv_pmos w=2u l=0.5u
 
 * reset
 XRLN LATN LCLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
