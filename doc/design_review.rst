@@ -207,7 +207,9 @@ findings. The last three rows are repairs found in the landed work itself.
      - serious
      - A fault in a drawn cell patches its layout script and its schematic
        together, with a build step that redraws the GDS
-     - pending: no cell but the array is drawn yet
+     - the faults check of the sign-off run: the IBIAS-switch fault on
+       powerdown_current and the band-limit fault by its own check, both
+       through the drawn cells (Comparator and bias, Faults in the drawn cells)
    * - 21: with the threshold at 87.5 mV the corner inputs no longer cross
        the range boundary, and the agreement never compares the forced modes
      - serious
@@ -224,7 +226,8 @@ findings. The last three rows are repairs found in the landed work itself.
      - Each drawn cell gets a row that its drawing can break (latch trip
        point, preamplifier input capacitance, sampler charge difference,
        bitswitch settling with its own load)
-     - pending: the cells are not drawn yet
+     - signoff/preamp.toml, signoff/latch.toml and signoff/bias.toml; the
+       sampler's and the bitswitches' rows are pending until they are drawn
    * - 23: at 6 s a cycle the run-time table came to 194 CPU minutes against
        170
      - minor
@@ -235,7 +238,7 @@ findings. The last three rows are repairs found in the landed work itself.
        sampler and the wires within the 0.65 pF line
      - minor
      - Comparator 0.28 pF, sampler 0.03 pF, wires 0.04 pF
-     - pending: the preamplifier's row once it is drawn
+     - the input_capacitance row of signoff/preamp.toml
    * - 25: the planned modes bench had no mid-fine reference and inputs on
        transitions (700 mV on a coarse transition, 99 mV 23 uV below a fine
        one)
@@ -252,8 +255,16 @@ findings. The last three rows are repairs found in the landed work itself.
        70 dB row, so the fault can't fail dynamic_range
      - minor
      - The 74 dB stretch line becomes a goal of the project's own
-       configuration, and the fault is aimed at the goals check. The
-       sign-off refuses a fault aimed at that check, so the fault stays in
-       the pending list as a miss with the reason and its figures
-     - the goal in the sign-off run, and ``make model-fault``
-
+       configuration. The sign-off refuses a fault aimed at the goals check,
+       so the fault has a check of its own, benches/noise_estimate.py, which
+       simulates the model's parameter decks at fast_hot through signoff sim
+       and computes the dynamic range with the model bench's function
+     - the faults check of the sign-off run
+   * - 35: under a layout fault only nets labelled in a cell's top cell can
+       be probed, and the noise deck reads the preamplifier's tail and the
+       latch's inner nodes, so the band-limit fault's check would stop on
+       the patched copy without its sentence
+     - minor
+     - TAIL is labelled in the drawn preamplifier, and DIFFP, DIFFN, LATP,
+       LATN and LCLK in the drawn latch
+     - the band-limit fault caught by the faults check
