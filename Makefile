@@ -4,7 +4,7 @@ BUILD    := build
 VENV     := $(BUILD)/venv
 
 .PHONY: all rtl venv test convert array design crossings tables cdac gds picture model model-check \
-        model-bench agreement noise-goal logic-bench flow plots clean
+        model-bench agreement noise-goal xtrtol-comparison logic-bench flow plots clean
 
 all: rtl gds
 
@@ -45,6 +45,23 @@ agreement: rtl gds
 # the band-limit fault's check on this tree: noise estimate at fast_hot against the 74 dB goal
 noise-goal: rtl gds
 	$(PYTHON) benches/noise_estimate.py --goal
+
+# every judged figure of the converter decks at trtol 1 and at xtrtol 7, for the run time page
+XTRTOL  := $(BUILD)/xtrtol
+COMPARE := convert_typical convert offset powerdown agreement comparator logic flow
+
+xtrtol-comparison: venv rtl gds
+	rm -rf $(XTRTOL)
+	for tree in trtol1 xtrtol7; do \
+		mkdir -p $(XTRTOL)/$$tree/build && git archive HEAD | tar -x -C $(XTRTOL)/$$tree && \
+		cp -r $(BUILD)/gds $(BUILD)/rtl $(XTRTOL)/$$tree/build/ && \
+		ln -s $(abspath $(VENV)) $(XTRTOL)/$$tree/build/venv || exit 1; done
+	sed -i '/^set xtrtol=7$$/d' $(XTRTOL)/trtol1/benches/*.sp
+	for tree in trtol1 xtrtol7; do \
+		(cd $(XTRTOL)/$$tree && signoff run signoff/baira.toml --only spec -j $(JOBS) > run.log) & done; wait
+	$(VENV)/bin/python doc/compare_runs.py $(XTRTOL)/trtol1/build/signoff/baira/spec \
+		$(XTRTOL)/xtrtol7/build/signoff/baira/spec --benches $(COMPARE) --csv doc/truncation_tolerance.csv \
+		--names "converter decks at trtol 1 (first) against xtrtol 7 (second)"
 
 # python packages
 venv: $(VENV)/.installed

@@ -44,6 +44,10 @@ XBENCH signal vinn_src pd_src mode1_src mode0_src vrh_src vrf_src vrl_src vcm_sr
 save v(valid) v(range) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6)
 + v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(pd_src) v(vdda) v(vddd) v(signal) v(vinn_src)
 + i(vdda) i(vddd) i(vrh) i(vrf) i(vrl) i(vcm)
+* the xspice devices make ngspice cut trtol from its default of 7 to 1, which
+* costs about 1.5 times the cpu. every judged figure under both settings is compared
+* in the run time page, section Truncation tolerance
+set xtrtol=7
 run
 let conversions = 8
 source $ROOT/benches/read_codes.ctl

@@ -32,6 +32,10 @@ XBENCH signal vinn_src pd_src mode1_src mode0_src vrh_src vrf_src vrl_src vcm_sr
 .tran 0.5n 1u uic
 .control
 save i(vdda)
+* the xspice devices make ngspice cut trtol from its default of 7 to 1, which
+* costs about 1.5 times the cpu. every judged figure under both settings is compared
+* in the run time page, section Truncation tolerance
+set xtrtol=7
 run
 meas tran i_vdda avg i(vdda) from=0.5u to=1u
 let supply = -i_vdda*1e6

@@ -386,9 +386,13 @@ appeared (the overlap rows of the table).
 Layout
 ------
 
-Only the capacitor array is drawn. It covers 24,961 um2 with its ring of dummy
-units, passes the kit's DRC with no error and matches its schematic in LVS.
-Every other cell is simulated from its schematic with estimated wire loads.
+The capacitor array, the preamplifier, the latch and the bias are drawn, and
+each passes the kit's DRC with no error and matches its schematic in LVS. The
+array covers 24,961 um2 with its ring of dummy units, the preamplifier
+1,960 um2, the latch 579 um2 and the bias 58 um2. The switches (sampler,
+reference selector, non-overlap cell and bitswitches) are still simulated from
+their schematics with estimated wire loads, and so are the wires between the
+cells. The comparator page has the pictures of the drawn comparator and bias.
 
 .. figure:: baira_cdac.png
 

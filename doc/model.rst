@@ -347,21 +347,24 @@ runs it outside sign-off into build/agreement.
 Planted fault
 -------------
 
-tests/faults/preamp_band_limit_left_out.patch deletes the band-limiting
-capacitors XBANDP and XBANDN from baira_preamp. The preamplifier's noise
-bandwidth is then set by its loads and the latch's input alone, and the
-comparator's .noise estimate rises. Without the capacitors the dynamic range
-still meets the 70 dB row, so the project holds the worst corner's figure
-(spec.dynamic_range) to the 74 dB stretch line with a goal of its own
-configuration, and the [[fault]] entry is aimed at the goals check. The
-sign-off refuses a fault aimed at that check ("not a check that can catch a
-fault"), so the entry stays in the pending list as a miss.
+tests/faults/preamp_band_limit_left_out.patch leaves the band-limiting
+capacitors XBANDP and XBANDN out of the drawing and the schematic of
+baira_preamp. The preamplifier's noise bandwidth is then set by its loads, its
+devices and wires and the latch's input alone, and the comparator's .noise
+estimate rises. Without the capacitors the dynamic range still meets the 70 dB
+row, so the project holds the worst corner's figure (spec.dynamic_range) to
+the 74 dB stretch line with a goal of its own configuration. The sign-off
+can't aim a fault at its goals check, so the fault's entry runs
+benches/noise_estimate.py --goal (``make noise-goal``), which simulates the
+parameter decks at fast_hot through ``signoff sim``, computes the dynamic
+range with noise_figures of model/code_density.py, the function that the model
+bench uses, and fails below 74 dB. The figures are in the comparator page,
+section Faults in the drawn cells.
 
-``make model-fault`` runs the model bench at the three corners in a patched
-copy of the committed tree under build/fault. After the forced sines and the
-overlap record were added it gave noise_uv 157.51, 141.99 and 193.03 uV and
-dr_db 74.116, 75.017 and 72.349 dB at typical, slow_cold and fast_hot, so
-fast_hot falls below the goal.
+Before the preamplifier was drawn, the model bench ran with the patch at the
+three corners (with the schematic preamplifier) and gave noise_uv 157.51,
+141.99 and 193.03 uV and dr_db 74.116, 75.017 and 72.349 dB at typical,
+slow_cold and fast_hot, so fast_hot falls below the goal.
 
 Results at the corners
 ----------------------
@@ -370,7 +373,7 @@ Every figure below comes from the benches of signoff/baira.toml run on this
 machine with ``signoff sim``: the model bench plain at the three corners
 (``--samples 0``) and with 8 mismatch samples at each corner (``--samples 8``),
 the agreement bench plain at the three corners, and the model bench with the
-planted fault through ``make model-fault``. The array is the extracted layout
+planted fault in a patched copy. The array is the extracted layout
 of baira_cdac and every other cell is its schematic. The parameters are those
 of the plain runs.
 

@@ -9,13 +9,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = {
-    "convert_typical": "transistors, extracted array",
-    "convert": "transistors, extracted array",
-    "offset": "transistors, extracted array",
-    "powerdown": "transistors, extracted array",
-    "comparator": "transistors, comparator alone, schematic",
-    "model": "model, parameters from the extracted array",
-    "agreement": "model and transistors, extracted array",
+    "convert_typical": "transistors, extracted array, comparator and bias",
+    "convert": "transistors, extracted array, comparator and bias",
+    "offset": "transistors, extracted array, comparator and bias",
+    "powerdown": "transistors, extracted array, comparator and bias",
+    "comparator": "transistors, comparator and bias alone, extracted",
+    "model": "model, parameters from the extracted array, comparator and bias",
+    "agreement": "model and transistors, extracted array, comparator and bias",
     "logic": "logic, Icarus",
     "flow": "routed logic, OpenROAD",
 }

@@ -1,0 +1,98 @@
+Run time
+========
+
+CI may run on a machine with 2 cores and is stopped at 120 minutes, so the
+whole run is budgeted at 180 CPU minutes. Almost all of it is spent in the
+transistor-level converter, which runs the logic by co-simulation, and in the
+model bench. Every figure on this page is CPU time of single-threaded ngspice
+runs, each with a core of its own, taken from the run folders' file times
+(from the deck's start to its last log) or from ``/usr/bin/time``. The
+machine's speed moved by up to a third between runs of the same deck on
+different hours, so only figures from one run, or from runs made side by side,
+are compared here.
+
+Drawn comparator
+----------------
+
+The drawn preamplifier, latch and bias do not make the converter slower.
+convert at typical, run side by side on an otherwise idle machine, took 532 s
+with the three cells extracted and 531 s with their schematics, and gave the
+same six words (``signoff sim signoff/baira.toml convert --corner typical``,
+the schematic run from the configuration without their layout keys).
+
+With the three cells extracted and the default truncation tolerance, the
+convert bench (76 clock cycles) took 396, 406 and 410 s at typical, slow_cold
+and fast_hot, 5.2 to 5.4 s a cycle, with seven single-threaded runs on the
+8-core machine. In a whole ``signoff run signoff/baira.toml --only spec`` with
+eight runs at a time it took 413 to 429 s, 5.4 to 5.6 s a cycle. That is over
+the plan's 4.8 s a cycle, and the whole sign-off came to 156 CPU minutes for
+its spec check alone (``/usr/bin/time``), which with the cells' own
+configurations, the faults, the build and the tests would pass 180.
+
+Truncation tolerance
+--------------------
+
+Any XSPICE device in a circuit makes ngspice cut the truncation-error
+tolerance trtol from its default of 7 to 1, and the converter decks carry the
+logic's d_cosim and bridges. ``set xtrtol=7`` before ``run`` gives them
+ngspice's default back. It is set in the five decks that run the whole
+converter in the sign-off (convert_typical, convert, offset, powerdown and the
+agreement's transistor run). The model bench's parameter decks and the
+comparator testbench hold no XSPICE device, so the setting does not reach
+them, and the comparator, latch_delay and bias_wake testbenches keep their
+own trtol of 1.
+
+The setting was taken after a comparison of every judged figure at every
+corner and sample. The whole spec check of signoff/baira.toml was run twice,
+side by side with 4 cores each, on the same tree with the drawn comparator
+and bias and the extracted array: once with the five decks as before and once
+with ``set xtrtol=7``. The model bench and the agreement were run again in
+both trees after the weights deck's operating point was mended (see the note
+on the weights deck without an operating point). doc/truncation_tolerance.csv
+holds all 92 judged figures of convert_typical, convert, offset (48 samples),
+powerdown, the agreement, the comparator (16 samples), the logic and the
+flow, each under both settings, written by doc/compare_runs.py. ``make
+xtrtol-comparison`` makes it again from two fresh runs.
+
+Of the 92 figures 87 are the same to the digit. One converted word moved:
+
+============================  ==============  ==============  ===================================
+Run                           trtol 1         xtrtol 7        Reason
+============================  ==============  ==============  ===================================
+offset, fast_hot, sample 12   word 247,       word 248,       the sample's offset of about
+                              -1.758 mV       -1.563 mV       -1.66 mV puts the mid-fine input
+                                                              8.5 LSB low, on the transition
+                                                              between words 247 and 248, so the
+                                                              last decision is taken on a
+                                                              residue of a small part of an LSB
+============================  ==============  ==============  ===================================
+
+The other four that differ are analog values: the power of convert_typical,
+50.090 against 50.063 uW, the power-down current, 0.15803 against
+0.15813 uA, and the first conversion's end at typical and fast_hot, 10 ps
+later. Every word of convert_typical, convert and the agreement's thirteen
+conversions at the three corners is the same, and so are all the model
+bench's figures (its values.csv is identical in both trees). The offset
+figure resolves one LSB (0.195 mV), so a sample that sits on a transition
+can read either neighbour under any tolerance. The moved sample is 6.2 mV
+inside the 8 mV limit either way.
+
+================  ====================  ====================
+Bench             trtol 1, CPU min      xtrtol 7, CPU min
+================  ====================  ====================
+offset, 48        64.4 (59 to 101 s)    39.8 (36 to 74 s)
+convert, 3        21.0 (413 to 429 s)   14.4 (275 to 297 s)
+convert_typical   8.9 (533 s)           6.2 (370 s)
+powerdown         0.6                   0.4
+agreement, 3      40.2 (796 to 813 s)   28.6 (559 to 588 s)
+comparator, 16    6.4                   7.8
+model, 27         29.6                  33.1
+flow              2.3                   2.6
+================  ====================  ====================
+
+With xtrtol the converter costs 3.6 to 3.9 s of CPU a clock cycle in convert
+and 3.7 s in convert_typical, inside the plan's 4.8 s, and the spec check
+took 119 CPU minutes against 156. The model bench's figures in this table
+are from the first pass, in which three of its slow_cold runs stopped early
+on the operating point, and the two agreement passes ran beside other work,
+so these two rows compare less well than the converter's.

@@ -39,8 +39,8 @@ range alone (01) or the coarse range alone (10).
 | baira_bitswitch | one P bottom plate: TG to VINP on the shared sampling gates, TG to VREFH and nmos to VRL interlocked with each other |
 | baira_sampler | top-plate TGs to VCM, the N array's bottom-plate switches |
 | baira_refsel | VREFH from VRH or VRF |
-| baira_preamp, baira_latch | NMOS-pair preamplifier with band-limiting load, StrongARM latch with SR hold |
-| baira_bias | diode input on IBIAS, gated by PDA |
+| baira_preamp, baira_latch | NMOS-pair preamplifier with band-limiting load, StrongARM latch with SR hold, drawn by layout/baira_preamp.py and layout/baira_latch.py with common-centroid pairs and mirrored nodes |
+| baira_bias | diode input on IBIAS, gated by PDA, drawn by layout/baira_bias.py |
 | baira_sar | SystemVerilog sequencing, range flag and mode, word assembly, power-down |
 | baira_comparator, baira_analog, baira_digital, baira_adc | parents |
 
@@ -205,14 +205,17 @@ testbench at the four crossings:
     make crossings
 
 `make array` runs the array's own sign-off (DRC, LVS and the extracted
-weights), and `make picture` draws its PNG for its page from the built GDS.
+weights), and `make picture` draws the PNG of every drawn cell for its page
+from the built GDS. The other drawn cells are signed off alone by
+`signoff run signoff/preamp.toml` (and latch.toml, bias.toml), as CI does.
 
 The model, the logic and the flow have targets of their own:
 
     make model-check                  model on the ideal parameter set, both forced sines and the overlap record
     make model-bench CORNER=fast_hot  parameter decks and the model bench at one corner
     make agreement CORNER=typical     transistors against the model, thirteen inputs in three modes
-    make model-fault                  the planted preamplifier fault through the model bench
+    make noise-goal                   noise estimate at fast_hot against the 74 dB goal, the band-limit fault's check
+    make xtrtol-comparison            every judged converter figure at trtol 1 and at xtrtol 7, two whole spec runs
     make logic-bench                  self-checking logic bench and reset test
     make flow                         stock OpenROAD flow on the logic, slow and fast timing
     make plots RUN=build/signoff/baira  the datasheet's curves from a sign-off run
@@ -222,7 +225,7 @@ The model, the logic and the flow have targets of their own:
 | Folder | Contents |
 |---|---|
 | spice/ | one cell a file, and the parents |
-| layout/ | the gdstk script of the array, its picture script and the rule script |
+| layout/ | the gdstk script of the array, one KLayout script a drawn cell with their shared kit module, the picture script and the rule script |
 | rtl/ | the SAR logic |
 | model/ | the real-number model around the logic, its runner and the code-density script |
 | benches/ | the ngspice decks, the bench sources, the code reader, the model's parameter runner, and the model, agreement and logic benches |
@@ -231,4 +234,4 @@ The model, the logic and the flow have targets of their own:
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | design/ | the configuration of the design decks, with the crossings |
 | tests/ | tests of the project's own measurement code, with tests/cases/ |
-| doc/ | the datasheet, block pages, the design review table, the design-failure notes, and the script of the datasheet's curves |
+| doc/ | the datasheet, block pages, the design review table, the design-failure notes, the script of the datasheet's curves and the run comparison script |
