@@ -3,7 +3,7 @@ PYTHON   ?= python3
 BUILD    := build
 VENV     := $(BUILD)/venv
 
-.PHONY: all rtl venv test convert array design crossings tables cdac gds picture model model-check \
+.PHONY: all rtl venv test convert array cells design crossings tables cdac gds picture model model-check \
         model-bench agreement noise-goal xtrtol-comparison logic-bench flow plots clean
 
 all: rtl gds
@@ -87,6 +87,10 @@ $(BUILD)/gds/%.gds: layout/%.py layout/kit.py $(VENV)/.installed
 array: venv gds
 	signoff run signoff/cdac.toml
 
+# drc, lvs, extraction and the row of each drawn comparator cell, as in ci
+cells: venv gds
+	for config in preamp latch bias; do signoff run signoff/$$config.toml || exit 1; done
+
 # pictures of the drawn cells for their documents, committed
 DEVICE_LAYERS := NWell Activ GatPoly PolyRes Metal1 Metal2 Metal3 MIM
 
@@ -125,7 +129,7 @@ plots: venv rtl gds
 		doc/baira_transfer.png --workdir $(BUILD)/plots --title "model, noise off, typical parameters of $(RUN_NAME)"
 	signoff sim $(DESIGN) wake_waveform --corner typical --out $(WAKE_RUN)
 	$(VENV)/bin/python doc/plot_curves.py wake $(WAKE_RUN)/spec/wake_waveform/typical/wake.txt \
-		doc/baira_wake.png --title "wake_waveform, typical, extracted array"
+		doc/baira_wake.png --title "wake_waveform, typical, extracted array, comparator and bias"
 
 # eight inputs at typical, codes and power
 convert: venv rtl gds

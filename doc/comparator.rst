@@ -232,9 +232,9 @@ can be placed beside them in the macro.
 Rows of the drawn cells
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The extracted figures are from ``signoff run`` of each configuration, the
-schematic figures from ``signoff sim CONFIG BENCH --schematic`` at each
-corner. Each configuration ends SIGNOFF PASS.
+The extracted figures are from ``signoff run`` of each configuration
+(``make cells``), the schematic figures from ``signoff sim CONFIG BENCH
+--schematic`` at each corner. Each configuration ends SIGNOFF PASS.
 
 =========================================  ========  =========  ========  =======
 Row                                        typical   slow_cold  fast_hot  Limit
@@ -270,12 +270,17 @@ Systematic offset
 The trip point of the drawn comparator without mismatch, with the extracted
 bias, is -0.007, -0.007 and -0.057 mV at the comparator input at typical,
 slow_cold and fast_hot, that is -0.008, -0.008 and -0.065 mV at the converter
-input with the attenuation of 0.878 measured at fast_hot, against the budget
+input with the attenuations of 0.883, 0.890 and 0.878 that the model bench
+measured in the clean-clone CI run of commit bdf0c1b, against the budget
 of 0.5 mV for the drawn comparator and sampler (``signoff sim
-signoff/baira.toml comparator --samples 0`` at the three corners). The
+signoff/baira.toml comparator --samples 0`` at the three corners, or ``make
+design DECK=comparator CORNER=...``). The
 comparator testbench resolves 50 uV steps, so these show that the trip lies
 within one step of zero at typical and slow_cold and one step below it at
-fast_hot. With mismatch the same testbench on the drawn cells gives an offset
+fast_hot. The offset row's 48 samples of the whole converter on the drawn
+comparator span -1.95 to 1.37, -1.56 to 1.37 and -2.73 to 1.37 mV at the three
+corners (clean-clone CI run of commit bdf0c1b). With mismatch the same
+testbench on the drawn cells gives an offset
 sigma of 0.95 mV over 16 samples at typical, against 1.01 mV on the
 schematic (0.87 and 1.15 mV at slow_cold and fast_hot, which no row judges).
 

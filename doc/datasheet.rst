@@ -220,7 +220,7 @@ with the others by the convert bench, so no word needs to be discarded.
 
    PD, VALID, the cycle mean of the VDDA current, the bias node and both top
    plates around a release at 0.5 us (design deck wake_waveform of the design
-   configuration, typical, extracted array).
+   configuration, typical, extracted array, comparator and bias).
 
 Supplies and loading
 --------------------
@@ -228,7 +228,7 @@ Supplies and loading
 The table gives the mean draw of each supply over six conversions after the
 wake-up (96.0, 104.0, 83.5, 400.8, 91.4 and 761.7 mV, automatic range) at
 typical, from the convert_typical bench on the transistors with the extracted
-array, in the clean-clone CI run of commit 5fcee6d. ``make convert`` runs the
+array, comparator and bias, in the clean-clone CI run of commit bdf0c1b. ``make convert`` runs the
 same deck, which prints each supply's figure and the charges below. A negative figure is current that the pin sinks. The bias current flows
 into IBIAS from the bench's source on VDDA and is part of the VDDA figure. It
 is the bench's 5 uA reference mirrored one to one, and no deck measures it
@@ -244,23 +244,23 @@ apart from VDDA.
      - Power
    * - VDDA
      - 1.2 V
-     - 39.05 uA
-     - 46.86 uW
+     - 38.73 uA
+     - 46.48 uW
    * - VDDD
      - 1.2 V
      - 0.54 uA
      - 0.65 uW
    * - VRH
      - 1.0 V
-     - 5.05 uA
-     - 5.05 uW
+     - 5.03 uA
+     - 5.03 uW
    * - VRF
      - 0.3 V
      - 0.04 uA
      - 0.01 uW
    * - VRL
      - 0.2 V
-     - -5.02 uA
+     - -5.01 uA
      - -1.00 uW
    * - VCM
      - 0.7 V
@@ -273,10 +273,10 @@ apart from VDDA.
    * - Total
      - 
      - 
-     - 51.1 uW
+     - 50.7 uW
 
-The analog supply and references take 50.5 uW, the figure of the power row.
-With the logic the macro draws 51.1 uW, or 51.1 pJ a conversion at 1 MS/s.
+The analog supply and references take 50.1 uW, the figure of the power row.
+With the logic the macro draws 50.7 uW, or 50.7 pJ a conversion at 1 MS/s.
 With the dynamic range of 77.2 dB at typical, the figure of merit
 DR + 10 log10(fs/2 / P) is 177.1 dB (75.6 dB and 175.5 dB with the worst
 corner's dynamic range).
@@ -294,11 +294,11 @@ VINP at once.
      - 19.6 mV (fine)
      - 761.7 mV (coarse)
    * - range cycle
-     - 0.24 pC
-     - -0.48 pC
+     - 0.23 pC
+     - -0.49 pC
    * - whole conversion
      - 0.97 pC
-     - -0.55 pC
+     - -0.56 pC
 
 A VRF line shared by N columns must take up to N times 0.5 pC on the edge
 that starts the range cycle. The range overlap tolerates the settling error
@@ -315,7 +315,7 @@ Results
 -------
 
 Every row of the specification is met at every corner it names. The table
-comes from the clean-clone CI run of commit 5fcee6d, the sign-off run of
+comes from the clean-clone CI run of commit bdf0c1b, the sign-off run of
 signoff/baira.toml. The corners
 are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and
 fast_hot (ff, 1.32 V, 85 C, bcs passives), and the offset and model rows add
@@ -323,9 +323,10 @@ fast_hot (ff, 1.32 V, 85 C, bcs passives), and the offset and model rows add
 (195.3 uV), the model's DNL, INL and agreement rows in LSB of the selected
 range. Rows marked (own) are the project's own rows for the forced ranges and
 the overlap, held to the specification's error limits. The sign-off labels
-its figures "on the schematic" because cells other than the array have no
-layout, while every converter figure comes from the whole converter with the
-extracted array and the logic under co-simulation. The model takes its
+its figures "on the schematic" because the switches have no layout yet,
+while every converter figure comes from the whole converter with the
+extracted array, preamplifier, latch and bias and the logic under
+co-simulation. The model takes its
 weights, pedestal, offset and noise from decks on the same circuit at the same
 corner and sample. doc/results_table.py writes the table from the spec table
 that the run leaves (spec/table.md), and ``make plots RUN=...`` draws the
@@ -333,20 +334,20 @@ curves below from the same run.
 
 .. include:: datasheet_results.inc
 
-The offset spans -1.37 to 1.76 mV at typical, -1.17 to 1.56 mV at slow_cold
-and -1.95 to 2.93 mV at fast_hot. The total fine-range noise at the input is
-110.1, 99.7 and 133.3 uV at the three corners, so the dynamic range is 77.2,
+The offset spans -1.95 to 1.37 mV at typical, -1.56 to 1.37 mV at slow_cold
+and -2.73 to 1.37 mV at fast_hot. The total fine-range noise at the input is
+110.4, 100.1 and 133.5 uV at the three corners, so the dynamic range is 77.2,
 78.1 and 75.6 dB. The comparator's part of it is a .noise estimate of the
 preamplifier and the latch at its evaluation point, because ngspice has no
-periodic noise analysis. The power is 50.5 uW at 1.2 V and 1 MS/s, and the
-analog supply draws 0.159 uA in power-down at fast_hot.
+periodic noise analysis. The power is 50.1 uW at 1.2 V and 1 MS/s, and the
+analog supply draws 0.158 uA in power-down at fast_hot.
 
 The forced ranges were converted on the transistors at the three corners,
 after the agreement's eight automatic inputs and a mid-fine reference. The
-fine-only words of 89.94 and 98.93 mV lie within 1 code and the coarse-only
-words of 10.16 and 700.78 mV within 3 codes of the ideal after the
-reference's error is removed. The model gave the same thirteen words at
-typical and slow_cold, and at fast_hot three fine words one code lower.
+fine-only words of 89.94 and 98.93 mV lie on the ideal code and the
+coarse-only words of 10.16 and 700.78 mV within 2 codes of it after the
+reference's error is removed. The model gave the same thirteen words at the
+three corners.
 
 Linearity
 ---------
@@ -355,13 +356,14 @@ Linearity
 
    DNL and INL of both ranges, in LSB of the range, from the code density of
    100,000 conversions of a sine in each range (model bench, typical, plain
-   run of the clean-clone CI run, parameters from the extracted array).
+   run of the clean-clone CI run, parameters from the extracted array,
+   comparator and bias).
 
 The model drives a sine of -12 to 112 mV in the fine-only mode and one of -10
 to 810 mV in the coarse-only mode, with the comparator's noise and kT/C on.
 Codes 1 to 510 of each range are judged, while codes 0 and 511 collect the
 overdrive. Over the plain runs and 8 mismatch samples at each corner the DNL
-lies within -0.31 to +0.25 LSB and the INL within -0.33 to +0.27 LSB, and no
+lies within -0.35 to +0.25 LSB and the INL within -0.31 to +0.30 LSB, and no
 code is missing. The spread is set by counting about 100 hits a code, because
 the array's own DNL is about 0.1 LSB at its largest.
 

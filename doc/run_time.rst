@@ -71,8 +71,11 @@ The other four that differ are analog values: the power of convert_typical,
 50.090 against 50.063 uW, the power-down current, 0.15803 against
 0.15813 uA, and the first conversion's end at typical and fast_hot, 10 ps
 later. Every word of convert_typical, convert and the agreement's thirteen
-conversions at the three corners is the same, and so are all the model
-bench's figures (its values.csv is identical in both trees). The offset
+conversions at the three corners is the same. The model bench is not in the
+CSV: its decks carry no XSPICE device, its values.csv came out identical in
+both trees, and in both its second pass lost slow_cold sample 5 to the
+operating point that the nodeset later mended, so its figures under the new
+decks come from the CI run alone. The offset
 figure resolves one LSB (0.195 mV), so a sample that sits on a transition
 can read either neighbour under any tolerance. The moved sample is 6.2 mV
 inside the 8 mV limit either way.
@@ -91,8 +94,10 @@ flow              2.3                   2.6
 ================  ====================  ====================
 
 With xtrtol the converter costs 3.6 to 3.9 s of CPU a clock cycle in convert
-and 3.7 s in convert_typical, inside the plan's 4.8 s, and the spec check
-took 119 CPU minutes against 156. The model bench's figures in this table
+and 3.7 s in convert_typical, inside the plan's 4.8 s. Three convert runs
+alone on the machine, a core each and no other load, took 216, 212 and 224 s
+at typical, slow_cold and fast_hot, 2.85, 2.79 and 2.95 s a cycle. In the
+comparison the spec check took 119 CPU minutes against 156. The model bench's figures in this table
 are from the first pass, in which three of its slow_cold runs stopped early
 on the operating point, and the two agreement passes ran beside other work,
 so these two rows compare less well than the converter's.

@@ -48,63 +48,67 @@ A fine result is the word {000, B} and a coarse result {B, 100}.
 
 ## Results
 
-Figures from one `.ci/run` on a clean clone of commit 5fcee6d. Every row of the
-specification is met at every corner it names, `signoff run signoff/cdac.toml`
-ended SIGNOFF PASS, and `signoff run signoff/baira.toml` ended SIGNOFF OPEN,
-with only the planted preamplifier fault open (see below). Every converter
-figure comes from the whole converter with the extracted array: baira_cdac is
-built from layout/baira_cdac.py and extracted by the sign-off, while every
-other cell is simulated from its schematic (none of them is drawn yet) and the
-logic runs by co-simulation. The sign-off's own table labels these figures as
-schematic, because cells other than the array have no layout. The comparator
-figure comes from the comparator alone, on its schematic. The model's figures
-come from the real-number model with parameters from decks on the same circuit
-(extracted array) at the same corner and sample. Rows marked own are the
-project's own rows in signoff/baira.toml, held to the specification's error
-limits.
+Figures from one `.ci/run` on a clean clone of commit bdf0c1b. Every row of the
+specification is met at every corner it names, and every configuration ended
+SIGNOFF PASS: signoff/baira.toml, signoff/cdac.toml and the drawn cells'
+signoff/preamp.toml, signoff/latch.toml and signoff/bias.toml. Every converter
+figure comes from the whole converter with the extracted array, preamplifier,
+latch and bias: baira_cdac, baira_preamp, baira_latch and baira_bias are built
+from their layout scripts and extracted by the sign-off, while the switches
+(sampler, reference selector, non-overlap cell and bitswitches) and the wires
+between the cells are simulated from their schematics with estimated wire
+loads, and the logic runs by co-simulation. The sign-off's own table labels
+these figures as schematic, because cells other than those four have no
+layout. The comparator figure comes from the drawn comparator and bias alone,
+extracted. The model's figures come from the real-number model with
+parameters from decks on the same circuit at the same corner and sample. Rows
+marked own are the project's own rows in signoff/baira.toml, held to the
+specification's error limits.
 
 | Row | Limit | Worst figure | Corner | Margin | Run |
 |---|---|---|---|---|---|
-| typical_fine_error | 2 LSB | 0 LSB | typical | 2 LSB | convert_typical, extracted array |
-| typical_coarse_error | 12 LSB | 2 LSB | typical | 10 LSB | convert_typical, extracted array |
-| power | 200 uW | 50.5 uW | typical | 149.5 uW | convert_typical, extracted array |
-| wake_conversion | 2 us | 1.211 us | slow_cold | 0.789 us | convert, three corners, extracted array |
-| fine_error | 2 LSB | 1 LSB | fast_hot | 1 LSB | convert, three corners, extracted array |
-| coarse_error | 12 LSB | 3 LSB | fast_hot | 9 LSB | convert, three corners, extracted array |
-| offset | +/-8 mV | 2.93 mV | fast_hot, sample 11 | 5.07 mV | offset, 16 samples at each corner, extracted array |
-| powerdown_current | 2 uA | 0.159 uA | fast_hot | 1.84 uA | powerdown, extracted array |
-| comparator_offset_sigma (stretch) | 2 mV | 1.01 mV sigma | typical | 0.99 mV | comparator, 16 samples, schematic |
-| dnl | +/-0.9 LSB | -0.309 LSB | slow_cold, sample 3 | 0.591 LSB | model, plain and 8 samples at each corner |
+| typical_fine_error | 2 LSB | 0 LSB | typical | 2 LSB | convert_typical, extracted cells |
+| typical_coarse_error | 12 LSB | 2 LSB | typical | 10 LSB | convert_typical, extracted cells |
+| power | 200 uW | 50.1 uW | typical | 149.9 uW | convert_typical, extracted cells |
+| wake_conversion | 2 us | 1.211 us | slow_cold | 0.789 us | convert, three corners, extracted cells |
+| fine_error | 2 LSB | 0 LSB | every corner | 2 LSB | convert, three corners, extracted cells |
+| coarse_error | 12 LSB | 2 LSB | typical, fast_hot | 10 LSB | convert, three corners, extracted cells |
+| offset | +/-8 mV | -2.73 mV | fast_hot, sample 10 | 5.27 mV | offset, 16 samples at each corner, extracted cells |
+| powerdown_current | 2 uA | 0.158 uA | fast_hot | 1.84 uA | powerdown, extracted cells |
+| comparator_offset_sigma (stretch) | 2 mV | 0.95 mV sigma | typical | 1.05 mV | comparator, 16 samples, drawn comparator and bias, extracted |
+| dnl | +/-0.9 LSB | -0.347 LSB | fast_hot, sample 3 | 0.553 LSB | model, plain and 8 samples at each corner |
 | missing_codes | 0 | 0 | every run | 0 | model, plain and 8 samples at each corner |
-| inl | +/-1.5 LSB | -0.332 LSB | slow_cold, sample 2 | 1.168 LSB | model, plain and 8 samples at each corner |
-| dynamic_range | 70 dB | 75.57 dB | fast_hot | 5.57 dB | model, plain at each corner |
-| fine_noise | 253 uV | 133.3 uV | fast_hot | 119.7 uV | model, plain at each corner |
-| dynamic_range_stretch (stretch) | 74 dB | 75.57 dB | fast_hot | 1.57 dB | model, plain at each corner |
-| model_agreement | 1 LSB | 1 LSB | fast_hot | 0 | agreement, three corners, transistors with the extracted array against the model |
+| inl | +/-1.5 LSB | -0.309 LSB | fast_hot, sample 7 | 1.191 LSB | model, plain and 8 samples at each corner |
+| dynamic_range | 70 dB | 75.56 dB | fast_hot | 5.56 dB | model, plain at each corner |
+| fine_noise | 253 uV | 133.5 uV | fast_hot | 119.5 uV | model, plain at each corner |
+| dynamic_range_stretch (stretch) | 74 dB | 75.56 dB | fast_hot | 1.56 dB | model, plain at each corner |
+| model_agreement | 1 LSB | 0 LSB | every corner | 1 LSB | agreement, three corners, transistors with the extracted cells against the model |
 | logic_bench | 0 | 0 failures of 7321 checks | no corner | 0 | logic, model with the ideal parameter set, Icarus |
 | logic_reset | 0 | 0 unknown outputs | no corner | 0 | logic, reset test in Icarus |
 | logic_setup_slack | 0 ns | 6.282 ns | slow Liberty | 6.282 ns | flow, routed, 5% derate |
 | logic_hold_slack | 0 ns | 0.080 ns | fast Liberty | 0.080 ns | flow, routed, 5% derate |
 | logic_route_violations | 0 | 0 | | 0 | flow, routed |
 | logic_derate | 5% | 5.0% | | 0 | flow, measured on the arrival at data[0] |
-| forced_fine_error (own) | 2 LSB | 1 LSB | fast_hot | 1 LSB | agreement, three corners, extracted array |
-| forced_coarse_error (own) | 12 LSB | 3 LSB | fast_hot | 9 LSB | agreement, three corners, extracted array |
+| forced_fine_error (own) | 2 LSB | 0 LSB | every corner | 2 LSB | agreement, three corners, extracted cells |
+| forced_coarse_error (own) | 12 LSB | 2 LSB | typical, fast_hot | 10 LSB | agreement, three corners, extracted cells |
 | overlap_fine_error (own) | 2 LSB | 1 LSB | every run | 1 LSB | model, noise off, plain and 8 samples at each corner |
 | overlap_fine_missing (own) | 0 | 0 | every run | 0 | model, noise off, plain and 8 samples at each corner |
-| overlap_coarse_error (own) | 12 LSB | 6 LSB | fast_hot, sample 3 | 6 LSB | model, noise off, plain and 8 samples at each corner |
+| overlap_coarse_error (own) | 12 LSB | 6 LSB | typical and fast_hot, sample 3 | 6 LSB | model, noise off, plain and 8 samples at each corner |
 | overlap_auto_fine_error (own) | 2 LSB | 1 LSB | every run | 1 LSB | model, noise off, plain and 8 samples at each corner |
-| overlap_auto_coarse_error (own) | 12 LSB | 6 LSB | fast_hot, sample 3 | 6 LSB | model, noise off, plain and 8 samples at each corner |
-| goal on spec.dynamic_range (own) | 74 dB | 75.57 dB | fast_hot | 1.57 dB | the dynamic_range row's worst corner |
+| overlap_auto_coarse_error (own) | 12 LSB | 6 LSB | typical, sample 3 | 6 LSB | model, noise off, plain and 8 samples at each corner |
+| goal on spec.dynamic_range (own) | 74 dB | 75.56 dB | fast_hot | 1.56 dB | the dynamic_range row's worst corner |
 | weight_error (signoff/cdac.toml) | 0.1 unit | 0.050 unit | fast_hot | 0.050 unit | cdac_weights, three corners, extracted array |
+| input_capacitance (signoff/preamp.toml) | 280 fF | 239.4 fF | slow_cold | 40.6 fF | preamp_input, both sides, three corners, extracted preamplifier |
+| latch_trip (signoff/latch.toml) | +/-3 mV | -0.146 mV | fast_hot | 2.85 mV | latch_trip, three corners, extracted latch |
+| bias_settling (signoff/bias.toml) | 250 ns | 168.3 ns | typical | 81.7 ns | bias_settle, three corners, extracted bias |
 
 LSB is a 12-bit LSB (195.3 uV) in the error rows and an LSB of the selected
-range in the model's rows. The offset spans -1.37 to 1.76 mV at typical,
--1.17 to 1.56 mV at slow_cold and -1.95 to 2.93 mV at fast_hot. The total
-fine-range noise at the input is 110.1, 99.7 and 133.3 uV and the dynamic
+range in the model's rows. The offset spans -1.95 to 1.37 mV at typical,
+-1.56 to 1.37 mV at slow_cold and -2.73 to 1.37 mV at fast_hot. The total
+fine-range noise at the input is 110.4, 100.1 and 133.5 uV and the dynamic
 range 77.2, 78.1 and 75.6 dB at typical, slow_cold and fast_hot. The model
-agrees with the transistors word for word at typical and slow_cold over all
-thirteen agreement inputs, the forced ranges included, and at fast_hot three
-fine words differ by one code. The overlap errors of an ideal converter are
+agrees with the transistors word for word at the three corners over all
+thirteen agreement inputs, the forced ranges included. The overlap errors of an ideal converter are
 up to 1 code for fine words and up to 5 for coarse words, because a coarse
 word 8B + 4 lies -3 to +4 codes from the ideal 12-bit code and the mid-fine
 reference adds its own quantization.
@@ -113,10 +117,10 @@ Planted faults, each run by the same sign-off:
 
 | Fault | Aimed at | Result |
 |---|---|---|
-| IBIAS series switch left out of baira_bias | powerdown_current | caught, 5.26 uA at fast_hot |
+| IBIAS series switch left out of baira_bias, in its layout script and schematic, with a rebuild | powerdown_current | caught, 5.26 uA at fast_hot on the drawn bias |
 | one BP8 unit on the BP7 track in the layout | LVS of baira_cdac | caught |
 | coarse words padded with 000 in the logic | logic_bench | caught, 159 failures |
-| band-limiting load left out of the preamplifier | the goal on spec.dynamic_range | not judged, listed in signoff/pending: the sign-off answers a fault aimed at the goals check with "not a check that can catch a fault". `make model-fault` stands in and gave dr_db 72.35 dB at fast_hot (74.12 at typical, 75.02 at slow_cold), below the goal's 74 dB |
+| band-limit capacitors left out of baira_preamp, in its layout script and schematic, with a rebuild | its own check, the noise estimate at fast_hot against the 74 dB goal (`make noise-goal`) | caught: "dynamic range below the 74 dB goal" (72.14 dB on the drawn preamplifier, 75.56 dB clean) |
 
 The array passes the kit's DRC with no error and matches its schematic in LVS.
 It covers 24,961 um2. On the extracted array each top plate's capacitance to
@@ -126,14 +130,20 @@ net to TOPP outside its own units is 0.59 fF against 1 fF (cdac_weights,
 typical). layout/rules.py finds no violation of LU.b or of the wide-metal
 spacing rules on the built GDS.
 
-The comparator's .noise estimate, preamplifier and latch together, is 73.6,
-63.6 and 95.9 uV rms at typical, slow_cold and fast_hot against the 120 uV
-budget (the model bench's noise deck, schematic). It is an estimate, because
+The drawn preamplifier covers 1,960 um2, the latch 579 um2 and the bias
+58 um2, each with zero DRC errors and an LVS match, and layout/rules.py finds
+no violation on any drawn cell's GDS. The trip point of the drawn comparator
+without mismatch is 0.008, 0.008 and 0.065 mV at the converter input at
+typical, slow_cold and fast_hot, against the plan's 0.5 mV for the drawn
+comparator and sampler. The comparator's .noise estimate, preamplifier and
+latch together, is 74.5, 64.7 and 96.6 uV rms at typical, slow_cold and
+fast_hot against the 120 uV budget (the model bench's noise deck, extracted
+cells). It is an estimate, because
 ngspice has no periodic noise analysis. Each block's shortest testbench was
 also run once at the four crossings of the design configuration (slow and cold
 with typical passives, fast and hot at 1.08 V, slow devices with bcs passives,
 fast devices with wcs passives), and every figure met its budget or row there.
-Those runs predate the range overlap. The results are in the Crossings page of
+Those runs predate the range overlap and the drawn comparator. The results are in the Crossings page of
 doc/. The datasheet is doc/datasheet.rst, with the supply table, the charge
 drawn from VRF and the capacitance that VINP samples.
 
@@ -142,38 +152,52 @@ or start-up row applies. The wake-up is shown by wake_conversion.
 
 ## Run times
 
-CPU time of one ngspice run, one thread, on the extracted array, from the
-clean-clone CI run of commit 5fcee6d, in which up to eight runs shared the
-8-core machine. The deck runs are timed from their folders' file times, which
-stand for their CPU time because each single-threaded run had a core of its
-own. The
-model and agreement figures are the CPU times that the benches print.
+CPU time of one ngspice run, one thread, from the clean-clone CI run of commit
+bdf0c1b, in which up to eight runs shared the 8-core machine. The runs are
+timed from their folders' file times (from the deck or command's start to its
+last log), which stand for their CPU time because each single-threaded run had
+a core of its own. The five converter decks run with `set xtrtol=7`, which
+gives ngspice back its default truncation tolerance that the XSPICE devices of
+the co-simulation cut to 1. Every judged figure was compared under both
+settings, and one offset sample moved by one code (the Run time page of doc/,
+section Truncation tolerance).
 
 | Bench | Simulated | CPU time |
 |---|---|---|
-| convert_typical, typical | 8.3 us, 100 clock cycles | 486 s (4.9 s a cycle) |
-| convert, three corners | 6.3 us, 76 cycles | 373 to 397 s (4.9 to 5.2 s a cycle), 19.2 CPU minutes |
-| offset, one sample | 1.28 us | 63 to 91 s, 59.2 CPU minutes for the 48 |
-| comparator, one sample | comparator alone | 16 to 27 s, 5.6 CPU minutes for the 16 |
-| powerdown, fast_hot, and its fault rerun | 1 us | 34 s each |
-| model, one run | weights, comparator and noise decks, two forced sines of 100,000 conversions, the overlap record | 57 to 82 s, 27.6 CPU minutes for the 27 runs |
-| agreement, one corner | parameter decks and the thirteen-input converter run (13.3 us, 160 cycles) | 835 to 887 s, 43.4 CPU minutes for the three corners |
+| convert_typical, typical | 8.3 us, 100 clock cycles | 381 s (3.8 s a cycle) |
+| convert, three corners | 6.3 us, 76 cycles | 284 to 294 s (3.7 to 3.9 s a cycle), 14.4 CPU minutes |
+| offset, one sample | 1.28 us | 46 to 73 s, 47.7 CPU minutes for the 48 |
+| comparator, one sample | drawn comparator and bias alone | 23 to 34 s, 7.2 CPU minutes for the 16 |
+| powerdown, fast_hot | 1 us | 28 s |
+| model, one run | weights, comparator and noise decks, two forced sines of 100,000 conversions, the overlap record | 71 to 88 s, 35.3 CPU minutes for the 27 runs |
+| agreement, one corner | parameter decks and the thirteen-input converter run (13.3 us, 160 cycles) | 611 to 695 s, 32.9 CPU minutes for the three corners |
 | logic | logic bench and reset test in Icarus | under 1 s |
-| flow | ORFS flow and slow and fast timing | 140 s |
-| signoff/cdac.toml, DRC, LVS, extraction, weights and the layout fault | | about 20 s |
+| flow | ORFS flow and slow and fast timing | 165 s |
+| faults of signoff/baira.toml | the logic fault, the bias fault's powerdown rerun, the band-limit fault's check on a clean and a patched copy | 131 s of wall time |
+| signoff/cdac.toml, preamp.toml, latch.toml and bias.toml | DRC, LVS, extraction and each cell's row, the array's layout fault | 18, 11, 35 and 11 s of wall time |
 
-The transistor benches, faults included, add up to about 93 CPU minutes
-against the plan's 95. The model bench took 27.6 against 30, and the logic
-and flow 2.4 against 5. The agreement took 43.4 CPU minutes against its line
-of 30: its transistor run now converts thirteen inputs from a power-down
-release, 160 clock cycles, and at 5.0 to 5.2 s a cycle under a full machine
-that alone costs more than the line. The whole run still stays inside the
-plan's total. A converter cycle cost 4.2 to 4.7 s when fewer runs shared the
-machine, so the cycle costs here include the machine's load.
+Per corner the convert runs of the CI took 284, 284 and 294 s at typical,
+slow_cold and fast_hot (3.73, 3.74 and 3.87 s a cycle). Run again after it,
+three runs alone on the 8-core machine, each with a core to itself and no
+other load, the same bench took 216, 212 and 224 s of CPU (2.85, 2.79 and
+2.95 s a cycle, `/usr/bin/time` around `signoff sim signoff/baira.toml convert
+--corner ...`), which shows how much of the CI figure is the load of a full
+machine.
 
-The whole `.ci/run` on a clean clone of commit 5fcee6d took 1874 s of wall
-time on 8 cores and 167.9 CPU minutes (166.5 user and 1.4 system), against the
-plan's 180, which is about 85 minutes of wall time on 2 cores.
+With the drawn cells the converter costs the same as with their schematics
+(convert at typical, 532 s against 531 s, run side by side), and at 3.7 to
+3.9 s a clock cycle it stays inside the plan's 4.8 s. Without xtrtol the same
+cells cost 5.4 to 5.6 s a cycle in a whole sign-off run, which came to
+156 CPU minutes for the spec check alone. The transistor benches (offset,
+convert, convert_typical, comparator and powerdown) took 76.2 CPU minutes and
+about 78 with the faults, against the plan's line of 70 for them, the model
+bench 35.3 against 30 and the agreement 32.9 against 30, while the whole run
+stays inside the plan's total. The model bench and the comparator hold no XSPICE
+device, so the tolerance does not reach them.
+
+The whole `.ci/run` on a clean clone of commit bdf0c1b took 1742 s of wall
+time on 8 cores and 153.2 CPU minutes (151.8 user and 1.5 system), against the
+plan's 180, which is about 77 minutes of wall time on 2 cores.
 
 ## Use
 
@@ -206,8 +230,8 @@ testbench at the four crossings:
 
 `make array` runs the array's own sign-off (DRC, LVS and the extracted
 weights), and `make picture` draws the PNG of every drawn cell for its page
-from the built GDS. The other drawn cells are signed off alone by
-`signoff run signoff/preamp.toml` (and latch.toml, bias.toml), as CI does.
+from the built GDS. `make cells` signs off the drawn preamplifier, latch and
+bias alone (signoff/preamp.toml, latch.toml and bias.toml), as CI does.
 
 The model, the logic and the flow have targets of their own:
 
