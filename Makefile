@@ -4,7 +4,7 @@ BUILD    := build
 VENV     := $(BUILD)/venv
 
 .PHONY: all rtl venv test convert array cells design crossings tables cdac gds picture model model-check \
-        model-bench agreement noise-goal xtrtol-comparison logic-bench flow plots clean
+        model-bench agreement noise-goal fault-run xtrtol-comparison logic-bench flow plots clean
 
 all: rtl gds
 
@@ -45,6 +45,21 @@ agreement: rtl gds
 # the band-limit fault's check on this tree: noise estimate at fast_hot against the 74 dB goal
 noise-goal: rtl gds
 	$(PYTHON) benches/noise_estimate.py --goal
+
+# one planted fault in a patched copy of the committed tree, its cell redrawn, e.g.
+# make fault-run FAULT=bias_switch_left_out FAULT_CELL=baira_bias \
+#     FAULT_RUN="signoff sim signoff/baira.toml powerdown --corner fast_hot"
+FAULT      ?= preamp_band_limit_left_out
+FAULT_CELL ?= baira_preamp
+FAULT_RUN  ?= $(PYTHON) benches/noise_estimate.py --goal
+FAULT_TREE := $(BUILD)/fault/$(FAULT)
+
+fault-run: venv rtl gds
+	rm -rf $(FAULT_TREE) && mkdir -p $(FAULT_TREE)/build
+	git archive HEAD | tar -x -C $(FAULT_TREE)
+	cp -r $(BUILD)/gds $(BUILD)/rtl $(FAULT_TREE)/build/ && ln -s $(abspath $(VENV)) $(FAULT_TREE)/build/venv
+	cd $(FAULT_TREE) && patch -p1 < tests/faults/$(FAULT).patch && build/venv/bin/python layout/$(FAULT_CELL).py
+	cd $(FAULT_TREE) && $(FAULT_RUN)
 
 # every judged figure of the converter decks at trtol 1 and at xtrtol 7, for the run time page
 XTRTOL  := $(BUILD)/xtrtol

@@ -289,17 +289,18 @@ Faults in the drawn cells
 
 Both circuit faults patch the layout script and the schematic together, and
 their fault entries rebuild the cell's GDS, so the patched cell is the one
-that is extracted and simulated. Each was run on a copy of the project with
-the patch applied, once with the cell still simulated from its schematic
-(before its layout key) and once drawn and extracted.
+that is extracted and simulated. Each was run on a patched copy of the
+project, once with the cell still simulated from its schematic (before its
+layout key, in copies made by hand) and once with the three cells drawn and
+extracted (``make fault-run``, whose comment gives the bias fault's form).
 
-==============================  ===================  ==========  =========  =============
+==============================  ===================  ==========  =========  =========
 Fault                           Figure at fast_hot   Clean       Schematic  Drawn
-==============================  ===================  ==========  =========  =============
-IBIAS switch left out of bias   powerdown supply_ua  0.158 uA    5.264 uA   5.264 uA
-Band-limit capacitors left out  noise_estimate       75.56 dB    72.35 dB   72.14 dB
+==============================  ===================  ==========  =========  =========
+IBIAS switch left out of bias   powerdown supply_ua  0.158 uA    5.264 uA   5.263 uA
+Band-limit capacitors left out  noise_estimate       75.56 dB    72.35 dB   72.54 dB
                                 dr_db
-==============================  ===================  ==========  =========  =============
+==============================  ===================  ==========  =========  =========
 
 The band-limit fault only moves a noise figure, which the 70 dB row does not
 reach and the project's 74 dB goal on the dynamic range does. The sign-off
@@ -308,8 +309,8 @@ own, ``python3 benches/noise_estimate.py --goal`` (``make noise-goal``). It
 simulates the model's parameter decks at fast_hot through ``signoff sim``,
 computes the dynamic range with the model bench's own function, and prints
 "dynamic range below the 74 dB goal" and exits 1 when the figure is below
-74 dB. The drawn-cell figures of the band-limit fault were taken with only the
-preamplifier drawn. The clean figures are with all three cells drawn.
+74 dB. With only the preamplifier drawn, the same fault read 72.14 dB against
+75.45 dB clean.
 
 Testbenches
 -----------

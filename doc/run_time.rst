@@ -18,7 +18,8 @@ The drawn preamplifier, latch and bias do not make the converter slower.
 convert at typical, run side by side on an otherwise idle machine, took 532 s
 with the three cells extracted and 531 s with their schematics, and gave the
 same six words (``signoff sim signoff/baira.toml convert --corner typical``,
-the schematic run from the configuration without their layout keys).
+the schematic run from a copy of the configuration without their layout keys,
+``git show 6ec79da:signoff/baira.toml > build/schematic.toml``).
 
 With the three cells extracted and the default truncation tolerance, the
 convert bench (76 clock cycles) took 396, 406 and 410 s at typical, slow_cold

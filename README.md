@@ -120,7 +120,7 @@ Planted faults, each run by the same sign-off:
 | IBIAS series switch left out of baira_bias, in its layout script and schematic, with a rebuild | powerdown_current | caught, 5.26 uA at fast_hot on the drawn bias |
 | one BP8 unit on the BP7 track in the layout | LVS of baira_cdac | caught |
 | coarse words padded with 000 in the logic | logic_bench | caught, 159 failures |
-| band-limit capacitors left out of baira_preamp, in its layout script and schematic, with a rebuild | its own check, the noise estimate at fast_hot against the 74 dB goal (`make noise-goal`) | caught: "dynamic range below the 74 dB goal" (72.14 dB on the drawn preamplifier, 75.56 dB clean) |
+| band-limit capacitors left out of baira_preamp, in its layout script and schematic, with a rebuild | its own check, the noise estimate at fast_hot against the 74 dB goal (`make noise-goal`) | caught: "dynamic range below the 74 dB goal" (72.54 dB on the drawn cells, 75.56 dB clean, `make fault-run`) |
 
 The array passes the kit's DRC with no error and matches its schematic in LVS.
 It covers 24,961 um2. On the extracted array each top plate's capacitance to
@@ -239,6 +239,7 @@ The model, the logic and the flow have targets of their own:
     make model-bench CORNER=fast_hot  parameter decks and the model bench at one corner
     make agreement CORNER=typical     transistors against the model, thirteen inputs in three modes
     make noise-goal                   noise estimate at fast_hot against the 74 dB goal, the band-limit fault's check
+    make fault-run FAULT=... FAULT_CELL=... FAULT_RUN=...  one planted fault in a patched copy, its cell redrawn
     make xtrtol-comparison            every judged converter figure at trtol 1 and at xtrtol 7, two whole spec runs
     make logic-bench                  self-checking logic bench and reset test
     make flow                         stock OpenROAD flow on the logic, slow and fast timing
