@@ -3,7 +3,7 @@ PYTHON   ?= python3
 BUILD    := build
 VENV     := $(BUILD)/venv
 
-.PHONY: all rtl venv test convert array cells design crossings tables cdac gds picture model model-check \
+.PHONY: all rtl venv test convert array cells design crossings tables netlists gds picture model model-check \
         model-bench agreement noise-goal fault-run xtrtol-comparison logic-bench flow plots clean
 
 all: rtl gds
@@ -87,13 +87,20 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # drawn cells
-DRAWN := baira_cdac baira_preamp baira_latch baira_bias
+BITSWITCHES := $(foreach units,256 128 64 32 16 8 4 2 1,baira_bitswitch_u$(units))
+DRAWN := baira_cdac baira_preamp baira_latch baira_bias baira_sampler baira_nonoverlap baira_refsel \
+         $(BITSWITCHES)
 GDS   := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
 gds: $(GDS)
 
 $(BUILD)/gds/baira_cdac.gds: layout/baira_cdac.py $(VENV)/.installed
 	$(VENV)/bin/python layout/baira_cdac.py --out $@
+
+$(BUILD)/gds/baira_bitswitch_%.gds: layout/baira_bitswitch.py layout/kit.py spice/bitswitch_netlist.py \
+		sizing/tables/bitswitch_groups.csv \
+		$(VENV)/.installed
+	$(VENV)/bin/python layout/baira_bitswitch.py --cell baira_bitswitch_$* --out $@
 
 $(BUILD)/gds/%.gds: layout/%.py layout/kit.py $(VENV)/.installed
 	$(VENV)/bin/python $< --out $@
@@ -102,16 +109,21 @@ $(BUILD)/gds/%.gds: layout/%.py layout/kit.py $(VENV)/.installed
 array: venv gds
 	signoff run signoff/cdac.toml
 
-# drc, lvs, extraction and the row of each drawn comparator cell, as in ci
+# drc, lvs, extraction and the rows of each drawn leaf, as in ci
+CELL_CONFIGS := preamp latch bias sampler nonoverlap refsel bitswitch
+
 cells: venv gds
-	for config in preamp latch bias; do signoff run signoff/$$config.toml || exit 1; done
+	for config in $(CELL_CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
 # pictures of the drawn cells for their documents, committed
 DEVICE_LAYERS := NWell Activ GatPoly PolyRes Metal1 Metal2 Metal3 MIM
 
+# the bitswitch sizes share one floorplan, so the largest stands for them
+PICTURED := $(filter-out baira_cdac $(BITSWITCHES),$(DRAWN)) baira_bitswitch_u256
+
 picture: gds
 	$(VENV)/bin/python layout/render.py $(BUILD)/gds/baira_cdac.gds doc/baira_cdac.png
-	for cell in $(filter-out baira_cdac,$(DRAWN)); do \
+	for cell in $(PICTURED); do \
 		$(VENV)/bin/python layout/render.py $(BUILD)/gds/$$cell.gds doc/$$cell.png --size 400 \
 			--layers "$(DEVICE_LAYERS)" || exit 1; done
 
@@ -172,9 +184,10 @@ tables: venv
 	$(VENV)/bin/python sizing/logic_delay.py
 	$(VENV)/bin/python sizing/switches.py
 
-# schematic of the array for LVS
-cdac:
+# schematics of the array and of the bitswitch sizes for LVS
+netlists:
 	$(PYTHON) spice/cdac_netlist.py
+	$(PYTHON) spice/bitswitch_netlist.py
 
 clean:
 	rm -rf $(BUILD)

@@ -55,27 +55,17 @@ XDAC topp topn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd bn 0 baira_cdac
 * shared phases
 XPH smp sin sinb ref refb vdda 0 baira_nonoverlap
 
-* bottom-plate switches, one row of sizing/tables/bitswitch_groups.csv a group
-XS8 bp8 vinp vrefh vrl sin sinb refb hi8 vdda 0 baira_bitswitch wn_in=64.0u wp_in=64.0u
-+ wn_hi=7.7u wp_hi=7.7u wn_lo=5.15u wd=0.3u
-XS7 bp7 vinp vrefh vrl sin sinb refb hi7 vdda 0 baira_bitswitch wn_in=32.25u wp_in=32.25u
-+ wn_hi=3.85u wp_hi=3.85u wn_lo=2.6u wd=0.3u
-XS6 bp6 vinp vrefh vrl sin sinb refb hi6 vdda 0 baira_bitswitch wn_in=16.35u wp_in=16.35u
-+ wn_hi=1.95u wp_hi=1.95u wn_lo=1.3u wd=0.3u
-XS5 bp5 vinp vrefh vrl sin sinb refb hi5 vdda 0 baira_bitswitch wn_in=8.4u wp_in=8.4u
-+ wn_hi=1.0u wp_hi=1.0u wn_lo=0.65u wd=0.3u
-XS4 bp4 vinp vrefh vrl sin sinb refb hi4 vdda 0 baira_bitswitch wn_in=4.4u wp_in=4.4u
-+ wn_hi=0.5u wp_hi=0.5u wn_lo=0.35u wd=0.3u
-XS3 bp3 vinp vrefh vrl sin sinb refb hi3 vdda 0 baira_bitswitch wn_in=2.45u wp_in=2.45u
-+ wn_hi=0.3u wp_hi=0.3u wn_lo=0.3u wd=0.3u
-XS2 bp2 vinp vrefh vrl sin sinb refb hi2 vdda 0 baira_bitswitch wn_in=1.45u wp_in=1.45u
-+ wn_hi=0.3u wp_hi=0.3u wn_lo=0.3u wd=0.3u
-XS1 bp1 vinp vrefh vrl sin sinb refb hi1 vdda 0 baira_bitswitch wn_in=0.95u wp_in=0.95u
-+ wn_hi=0.3u wp_hi=0.3u wn_lo=0.3u wd=0.3u
-XS0 bp0 vinp vrefh vrl sin sinb refb hi0 vdda 0 baira_bitswitch wn_in=0.7u wp_in=0.7u
-+ wn_hi=0.3u wp_hi=0.3u wn_lo=0.3u wd=0.3u
-XSD bpd vinp vrefh vrl sin sinb refb hid vdda 0 baira_bitswitch wn_in=0.7u wp_in=0.7u
-+ wn_hi=0.3u wp_hi=0.3u wn_lo=0.3u wd=0.3u
+* bottom-plate switches, one drawn cell a group size of sizing/tables/bitswitch_groups.csv
+XS8 bp8 vinp vrefh vrl sin sinb refb hi8 vdda 0 baira_bitswitch_u256
+XS7 bp7 vinp vrefh vrl sin sinb refb hi7 vdda 0 baira_bitswitch_u128
+XS6 bp6 vinp vrefh vrl sin sinb refb hi6 vdda 0 baira_bitswitch_u64
+XS5 bp5 vinp vrefh vrl sin sinb refb hi5 vdda 0 baira_bitswitch_u32
+XS4 bp4 vinp vrefh vrl sin sinb refb hi4 vdda 0 baira_bitswitch_u16
+XS3 bp3 vinp vrefh vrl sin sinb refb hi3 vdda 0 baira_bitswitch_u8
+XS2 bp2 vinp vrefh vrl sin sinb refb hi2 vdda 0 baira_bitswitch_u4
+XS1 bp1 vinp vrefh vrl sin sinb refb hi1 vdda 0 baira_bitswitch_u2
+XS0 bp0 vinp vrefh vrl sin sinb refb hi0 vdda 0 baira_bitswitch_u1
+XSD bpd vinp vrefh vrl sin sinb refb hid vdda 0 baira_bitswitch_u1
 
 XSMP topp topn vcm vinn vrl bn top sin sinb ref vdda 0 baira_sampler
 XREF vrefh vrh vrf coarse vdda 0 baira_refsel
@@ -84,7 +74,6 @@ XREF vrefh vrh vrf coarse vdda 0 baira_refsel
 CGP topp 0 250f
 CGN topn 0 250f
 
-.save v(topp) v(topn) v(bp8) v(bp0) v(vinps) v(vcms)
 .tran 0.1n {9*T} 0 0.2n
 
 * sampling error of the plate difference against the source difference, just before
@@ -128,4 +117,32 @@ CGN topn 0 250f
 .meas tran overlap0_v max par('worst_pair(tg_drive(v(sin), v(sinb), v(vdda)), tg_drive(v(xs0.ghi), v(xs0.phi), v(vdda)), v(xs0.glo))') from=1n to={9*T}
 .meas tran overlapn_v max par('min(tg_drive(v(sin), v(sinb), v(vdda)), v(ref))') from=1n to={9*T}
 
+* range step from the reference phase: REF rising to the top-plate difference within
+* 1/4 fine lsb of its value at the end of the range cycle, the settling that the
+* non-overlap cell's delay budget leaves room for
+.csparam T={T} e={e}
+.control
+run
+let difference = v(topp) - v(topn)
+let at = 9 * const.T - const.e
+meas tran fine_top find difference at=$&at
+let at = 8 * const.T - const.e
+meas tran fine_bottom find difference at=$&at
+let at = 4 * const.T - const.e
+meas tran range_final find difference at=$&at
+let limit = abs(fine_top - fine_bottom) / 256 / 4
+let deviation = abs(difference - range_final)
+let start = 3 * const.T - const.e
+meas tran range_settled when deviation=$&limit cross=last from=$&start to=$&at
+let half = 0.5 * v(vdda)[0]
+let start = 2.5 * const.T
+meas tran reference_phase when v(ref)=$&half rise=1 from=$&start
+meas tran smp_fall when v(smp)=$&half fall=1 from=$&start
+let range_from_reference_ns = (range_settled - reference_phase) * 1e9
+let reference_from_smp_ns = (reference_phase - smp_fall) * 1e9
+print range_from_reference_ns reference_from_smp_ns
+* a batch run measures the deck's .meas lines again at its end, where every param
+* measure fails, unless the control block quits
+quit
+.endc
 .end

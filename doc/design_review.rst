@@ -226,8 +226,9 @@ findings. The last three rows are repairs found in the landed work itself.
      - Each drawn cell gets a row that its drawing can break (latch trip
        point, preamplifier input capacitance, sampler charge difference,
        bitswitch settling with its own load)
-     - signoff/preamp.toml, signoff/latch.toml and signoff/bias.toml; the
-       sampler's and the bitswitches' rows are pending until they are drawn
+     - signoff/preamp.toml, signoff/latch.toml, signoff/bias.toml,
+       signoff/sampler.toml (sampler_pedestal, which about 2.4 fF of
+       one-sided gate coupling fails) and signoff/bitswitch.toml
    * - 23: at 6 s a cycle the run-time table came to 194 CPU minutes against
        170
      - minor
@@ -249,7 +250,8 @@ findings. The last three rows are repairs found in the landed work itself.
    * - 26: one bitswitch row covered one of the drawn sizes
      - minor
      - The settling deck runs on each drawn size with its own group's load
-     - pending: the bitswitches are not drawn yet
+     - signoff/bitswitch.toml, one row a size (settle_u256 to settle_u1),
+       each with its group's units and the drawn array's wiring of that group
    * - 27: without its band-limiting capacitors the redesigned preamplifier
        leaves the dynamic range at 72.35 dB at fast_hot, which meets the
        70 dB row, so the fault can't fail dynamic_range

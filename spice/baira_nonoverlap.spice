@@ -41,6 +41,11 @@ XPPN rphi rahi VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPPP rphi rahi VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u
 XPGN rghi rphi VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPGP rghi rphi VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u
-XPLP VDDA rphi VDDA VDDA sg13_lv_pmos w=7.7u l=0.13u ng=3
-XPLN VSS rghi VSS VSS sg13_lv_nmos w=7.7u l=0.13u ng=3
+* each load is three fingers of 2.57 um, the 10 nm grid's nearest to 7.7 um (7.71 um)
+XPLP1 VDDA rphi VDDA VDDA sg13_lv_pmos w=2.57u l=0.13u
+XPLP2 VDDA rphi VDDA VDDA sg13_lv_pmos w=2.57u l=0.13u
+XPLP3 VDDA rphi VDDA VDDA sg13_lv_pmos w=2.57u l=0.13u
+XPLN1 VSS rghi VSS VSS sg13_lv_nmos w=2.57u l=0.13u
+XPLN2 VSS rghi VSS VSS sg13_lv_nmos w=2.57u l=0.13u
+XPLN3 VSS rghi VSS VSS sg13_lv_nmos w=2.57u l=0.13u
 .ends baira_nonoverlap

@@ -27,6 +27,14 @@ XDFN2 gf pf VSS VSS sg13_lv_nmos w=1u l=0.13u
 XDFP2 gf pf VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u
 
 * switches, refsel_vrh and refsel_vrf rows of sizing/tables/switch_sizes.csv
-XSH VREFH ph VRH VDDA sg13_lv_pmos w=32u l=0.13u ng=16
-XSF VREFH gf VRF VSS sg13_lv_nmos w=24u l=0.13u ng=12
+* near 100 ohm each at slow_cold, because each carries every group
+* 4 and 3 fingers of 8 um, each finger is one extracted device, so fewer, wider fingers keep
+* the converter's CPU down
+XSH1 VREFH ph VRH VDDA sg13_lv_pmos w=8u l=0.13u
+XSH2 VREFH ph VRH VDDA sg13_lv_pmos w=8u l=0.13u
+XSH3 VREFH ph VRH VDDA sg13_lv_pmos w=8u l=0.13u
+XSH4 VREFH ph VRH VDDA sg13_lv_pmos w=8u l=0.13u
+XSF1 VREFH gf VRF VSS sg13_lv_nmos w=8u l=0.13u
+XSF2 VREFH gf VRF VSS sg13_lv_nmos w=8u l=0.13u
+XSF3 VREFH gf VRF VSS sg13_lv_nmos w=8u l=0.13u
 .ends baira_refsel

@@ -15,14 +15,29 @@ XTP2 ntop ptop VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u
 * the nmos is kept at 1 um because it leaks charge off a top plate that the range
 * cycle holds near 0 V, and it adds little at 0.7 V
 XSPN TOPP ntop VCM VSS sg13_lv_nmos w=1u l=0.13u
-XSPP TOPP ptop VCM VDDA sg13_lv_pmos w=49u l=0.13u ng=24
+* each pmos is 7 fingers of 7 um, each finger is one extracted device, so fewer,
+* wider fingers keep the converter's CPU down
+XSPP1 TOPP ptop VCM VDDA sg13_lv_pmos w=7u l=0.13u
+XSPP2 TOPP ptop VCM VDDA sg13_lv_pmos w=7u l=0.13u
+XSPP3 TOPP ptop VCM VDDA sg13_lv_pmos w=7u l=0.13u
+XSPP4 TOPP ptop VCM VDDA sg13_lv_pmos w=7u l=0.13u
+XSPP5 TOPP ptop VCM VDDA sg13_lv_pmos w=7u l=0.13u
+XSPP6 TOPP ptop VCM VDDA sg13_lv_pmos w=7u l=0.13u
+XSPP7 TOPP ptop VCM VDDA sg13_lv_pmos w=7u l=0.13u
 XSNN TOPN ntop VCM VSS sg13_lv_nmos w=1u l=0.13u
-XSNP TOPN ptop VCM VDDA sg13_lv_pmos w=49u l=0.13u ng=24
+XSNP1 TOPN ptop VCM VDDA sg13_lv_pmos w=7u l=0.13u
+XSNP2 TOPN ptop VCM VDDA sg13_lv_pmos w=7u l=0.13u
+XSNP3 TOPN ptop VCM VDDA sg13_lv_pmos w=7u l=0.13u
+XSNP4 TOPN ptop VCM VDDA sg13_lv_pmos w=7u l=0.13u
+XSNP5 TOPN ptop VCM VDDA sg13_lv_pmos w=7u l=0.13u
+XSNP6 TOPN ptop VCM VDDA sg13_lv_pmos w=7u l=0.13u
+XSNP7 TOPN ptop VCM VDDA sg13_lv_pmos w=7u l=0.13u
 
 * n bottom-plate switches, bn_switch row of sizing/tables/switch_sizes.csv
 * the pmos of the vinn gate is kept small because it is off at 0.2 V
 * gates are the shared phases of baira_nonoverlap, which never overlap
-XBSN BN SIN VINN VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* each 4 um nmos is one finger, one extracted device
+XBSN BN SIN VINN VSS sg13_lv_nmos w=4u l=0.13u
 XBSP BN SINB VINN VDDA sg13_lv_pmos w=1u l=0.13u
-XBRN BN REF VRL VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XBRN BN REF VRL VSS sg13_lv_nmos w=4u l=0.13u
 .ends baira_sampler
