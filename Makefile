@@ -156,7 +156,7 @@ plots: venv rtl gds
 		doc/baira_transfer.png --workdir $(BUILD)/plots --title "model, noise off, typical parameters of $(RUN_NAME)"
 	signoff sim $(DESIGN) wake_waveform --corner typical --out $(WAKE_RUN)
 	$(VENV)/bin/python doc/plot_curves.py wake $(WAKE_RUN)/spec/wake_waveform/typical/wake.txt \
-		doc/baira_wake.png --title "wake_waveform, typical, extracted array, comparator and bias"
+		doc/baira_wake.png --title "wake_waveform, typical, every analog leaf extracted"
 
 # eight inputs at typical, codes and power
 convert: venv rtl gds

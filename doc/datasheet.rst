@@ -220,7 +220,7 @@ with the others by the convert bench, so no word needs to be discarded.
 
    PD, VALID, the cycle mean of the VDDA current, the bias node and both top
    plates around a release at 0.5 us (design deck wake_waveform of the design
-   configuration, typical, extracted array, comparator and bias).
+   configuration, typical, every analog leaf extracted).
 
 Supplies and loading
 --------------------
@@ -228,7 +228,7 @@ Supplies and loading
 The table gives the mean draw of each supply over six conversions after the
 wake-up (96.0, 104.0, 83.5, 400.8, 91.4 and 761.7 mV, automatic range) at
 typical, from the convert_typical bench on the transistors with the extracted
-array, comparator and bias, in the clean-clone CI run of commit bdf0c1b. ``make convert`` runs the
+cells, every analog leaf drawn, in the clean-clone CI run of commit 5c2319e. ``make convert`` runs the
 same deck, which prints each supply's figure and the charges below. A negative figure is current that the pin sinks. The bias current flows
 into IBIAS from the bench's source on VDDA and is part of the VDDA figure. It
 is the bench's 5 uA reference mirrored one to one, and no deck measures it
@@ -244,24 +244,24 @@ apart from VDDA.
      - Power
    * - VDDA
      - 1.2 V
-     - 38.73 uA
-     - 46.48 uW
+     - 39.26 uA
+     - 47.11 uW
    * - VDDD
      - 1.2 V
-     - 0.54 uA
-     - 0.65 uW
+     - 0.56 uA
+     - 0.67 uW
    * - VRH
      - 1.0 V
-     - 5.03 uA
-     - 5.03 uW
+     - 5.28 uA
+     - 5.28 uW
    * - VRF
      - 0.3 V
-     - 0.04 uA
-     - 0.01 uW
+     - -0.02 uA
+     - -0.01 uW
    * - VRL
      - 0.2 V
-     - -5.01 uA
-     - -1.00 uW
+     - -5.22 uA
+     - -1.04 uW
    * - VCM
      - 0.7 V
      - -0.66 uA
@@ -273,12 +273,12 @@ apart from VDDA.
    * - Total
      - 
      - 
-     - 50.7 uW
+     - 51.6 uW
 
-The analog supply and references take 50.1 uW, the figure of the power row.
-With the logic the macro draws 50.7 uW, or 50.7 pJ a conversion at 1 MS/s.
+The analog supply and references take 50.9 uW, the figure of the power row.
+With the logic the macro draws 51.6 uW, or 51.6 pJ a conversion at 1 MS/s.
 With the dynamic range of 77.2 dB at typical, the figure of merit
-DR + 10 log10(fs/2 / P) is 177.1 dB (75.6 dB and 175.5 dB with the worst
+DR + 10 log10(fs/2 / P) is 177.1 dB (75.5 dB and 175.4 dB with the worst
 corner's dynamic range).
 
 VRH and VRL carry the charge of the coarse bit trials, so VRL must sink
@@ -294,20 +294,21 @@ VINP at once.
      - 19.6 mV (fine)
      - 761.7 mV (coarse)
    * - range cycle
-     - 0.23 pC
-     - -0.49 pC
+     - 0.24 pC
+     - -0.55 pC
    * - whole conversion
-     - 0.97 pC
-     - -0.56 pC
+     - 1.00 pC
+     - -0.71 pC
 
-A VRF line shared by N columns must take up to N times 0.5 pC on the edge
+A VRF line shared by N columns must take up to N times 0.55 pC on the edge
 that starts the range cycle. The range overlap tolerates the settling error
 that this leaves, up to 12.5 mV at the input.
 
-VINP samples 6.49 pF at typical (7.19 pF at slow_cold, 5.85 pF at fast_hot),
+VINP samples 6.75 pF at typical (7.51 pF at slow_cold, 6.07 pF at fast_hot),
 measured as the charge that a 10 mV step draws in the middle of the sampling
-phase (design deck input_capacitance of the design configuration, extracted
-array). It is the P array and its switches, with the top plates held at VCM.
+phase (design deck input_capacitance of the design configuration, every
+analog leaf extracted, ``make design DECK=input_capacitance CORNER=...``). It
+is the P array and its switches, with the top plates held at VCM.
 A column driver with 1 kOhm of output resistance settles it with a time
 constant of about 7 ns, and the two sampling cycles give 167 ns.
 
@@ -315,7 +316,7 @@ Results
 -------
 
 Every row of the specification is met at every corner it names. The table
-comes from the clean-clone CI run of commit bdf0c1b, the sign-off run of
+comes from the clean-clone CI run of commit 5c2319e, the sign-off run of
 signoff/baira.toml. The corners
 are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and
 fast_hot (ff, 1.32 V, 85 C, bcs passives), and the offset and model rows add
@@ -323,10 +324,11 @@ fast_hot (ff, 1.32 V, 85 C, bcs passives), and the offset and model rows add
 (195.3 uV), the model's DNL, INL and agreement rows in LSB of the selected
 range. Rows marked (own) are the project's own rows for the forced ranges and
 the overlap, held to the specification's error limits. The sign-off labels
-its figures "on the schematic" because the switches have no layout yet,
-while every converter figure comes from the whole converter with the
-extracted array, preamplifier, latch and bias and the logic under
-co-simulation. The model takes its
+the converter's figures "on the schematic" because the benches' kit buffers,
+which stand for the logic's drivers, have no layout, while every converter
+figure comes from the whole converter with every analog leaf extracted and
+the logic under co-simulation. Only the wires between the cells are still
+estimates in the parents. The model takes its
 weights, pedestal, offset and noise from decks on the same circuit at the same
 corner and sample. doc/results_table.py writes the table from the spec table
 that the run leaves (spec/table.md), and ``make plots RUN=...`` draws the
@@ -334,20 +336,21 @@ curves below from the same run.
 
 .. include:: datasheet_results.inc
 
-The offset spans -1.95 to 1.37 mV at typical, -1.56 to 1.37 mV at slow_cold
-and -2.73 to 1.37 mV at fast_hot. The total fine-range noise at the input is
-110.4, 100.1 and 133.5 uV at the three corners, so the dynamic range is 77.2,
-78.1 and 75.6 dB. The comparator's part of it is a .noise estimate of the
+The offset spans -2.93 to 3.91 mV at typical, -2.54 to 3.71 mV at slow_cold
+and -3.52 to 4.69 mV at fast_hot. The total fine-range noise at the input is
+110.5, 100.2 and 133.6 uV at the three corners, so the dynamic range is 77.2,
+78.0 and 75.5 dB. The comparator's part of it is a .noise estimate of the
 preamplifier and the latch at its evaluation point, because ngspice has no
-periodic noise analysis. The power is 50.1 uW at 1.2 V and 1 MS/s, and the
-analog supply draws 0.158 uA in power-down at fast_hot.
+periodic noise analysis. The power is 50.9 uW at 1.2 V and 1 MS/s, and the
+analog supply draws 0.157 uA in power-down at fast_hot.
 
 The forced ranges were converted on the transistors at the three corners,
 after the agreement's eight automatic inputs and a mid-fine reference. The
-fine-only words of 89.94 and 98.93 mV lie on the ideal code and the
-coarse-only words of 10.16 and 700.78 mV within 2 codes of it after the
-reference's error is removed. The model gave the same thirteen words at the
-three corners.
+fine-only words of 89.94 and 98.93 mV lie within 1 code of the ideal code and
+the coarse-only words of 10.16 and 700.78 mV within 2 codes of it after the
+reference's error is removed. The model gave the same thirteen words at
+slow_cold and fast_hot. At typical three of its fine words (the mid-fine
+reference twice and 98.93 mV fine only) lay one code below the transistors'.
 
 Linearity
 ---------
@@ -356,14 +359,14 @@ Linearity
 
    DNL and INL of both ranges, in LSB of the range, from the code density of
    100,000 conversions of a sine in each range (model bench, typical, plain
-   run of the clean-clone CI run, parameters from the extracted array,
-   comparator and bias).
+   run of the clean-clone CI run, parameters from the decks with every analog
+   leaf extracted).
 
 The model drives a sine of -12 to 112 mV in the fine-only mode and one of -10
 to 810 mV in the coarse-only mode, with the comparator's noise and kT/C on.
 Codes 1 to 510 of each range are judged, while codes 0 and 511 collect the
 overdrive. Over the plain runs and 8 mismatch samples at each corner the DNL
-lies within -0.35 to +0.25 LSB and the INL within -0.31 to +0.30 LSB, and no
+lies within -0.33 to +0.28 LSB and the INL within -0.27 to +0.30 LSB, and no
 code is missing. The spread is set by counting about 100 hits a code, because
 the array's own DNL is about 0.1 LSB at its largest.
 
@@ -388,13 +391,14 @@ appeared (the overlap rows of the table).
 Layout
 ------
 
-The capacitor array, the preamplifier, the latch and the bias are drawn, and
-each passes the kit's DRC with no error and matches its schematic in LVS. The
-array covers 24,961 um2 with its ring of dummy units, the preamplifier
-1,960 um2, the latch 579 um2 and the bias 58 um2. The switches (sampler,
-reference selector, non-overlap cell and bitswitches) are still simulated from
-their schematics with estimated wire loads, and so are the wires between the
-cells. The comparator page has the pictures of the drawn comparator and bias.
+Every analog leaf is drawn, and each passes the kit's DRC with no error and
+matches its schematic in LVS. The array covers 24,961 um2 with its ring of
+dummy units, the preamplifier 1,960 um2, the latch 579 um2, the bias 58 um2,
+the sampler 249 um2, the reference selector 331 um2, the non-overlap cell
+207 um2 and each of the nine bitswitch sizes 326 um2. The wires between the
+cells are still estimates in the parents, because the core that places and
+wires the leaves is not drawn yet. The comparator page has the pictures of the
+drawn comparator and bias, and the switches page those of the switches.
 
 .. figure:: baira_cdac.png
 

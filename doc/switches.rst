@@ -199,6 +199,43 @@ LSB of zero, against the plan's budget of 0.5 mV for them. The same run at
 typical took 63 s of CPU, 1.2 times the 53 s of the tree in which the
 switches still ran from their schematics.
 
+Offset with mismatch
+--------------------
+
+In the clean-clone CI run of commit 5c2319e, with every leaf extracted, the
+offset row's 48 samples span -2.93 to 3.91 mV at typical, -2.54 to 3.71 mV at
+slow_cold and -3.52 to 4.69 mV at fast_hot. The row is met (8 mV), but the
+sigma over 16 samples is 1.82 mV at typical and 2.24 mV at fast_hot, against
+the plan's budget of 1.6 mV and against 0.87 and 1.13 mV in the run of commit
+bdf0c1b, in which the switches were single devices written with ng.
+
+To find the source, the offset bench was run at typical on copies of the tree
+with the switches simulated from their schematics and the kit's mismatch
+turned off (mm_ok=0) in some of their devices. Each copy draws its own
+mismatch for the comparator, so the samples of two copies are not the same
+draws.
+
+=====================================================  =======  ==========  ===============
+Switch devices with mismatch                           Samples  Sigma, mV   Span, mV
+=====================================================  =======  ==========  ===============
+every switch cell                                      16       1.85        -2.93 to 3.91
+none                                                   16       0.87        -1.56 to 1.56
+the sampler only                                       8        0.86        -1.17 to 1.17
+the bitswitches only                                   8        1.51        -1.95 to 2.93
+the bitswitches' five switches, not their interlock    8        1.34        -2.54 to 1.37
+the bitswitches' interlock, not their switches         8        1.21        -1.76 to 1.56
+the bitswitches' sampling gates only                   16       1.05        -1.76 to 2.34
+the bitswitches' VREFH and VRL switches only           16       1.14        -1.76 to 2.34
+=====================================================  =======  ==========  ===============
+
+The switches' mismatch, not the drawing, adds the spread, and it comes from
+the bitswitches and from the cells that time them rather than from the
+sampler, but no single group of devices carries it. A static charge error
+from any of these switches should vanish, because the top plates keep their
+charge once the top switches open and the bottom plates end on the
+references, so the mechanism is still open and is listed in signoff/pending.
+Sixteen samples give the sigma to about 18%.
+
 Design failures met while drawing the switches are in doc/failures:
 bitswitch-via-pad-notches, bitswitch-middle-groups-slow and
 converter-cpu-one-device-a-finger.

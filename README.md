@@ -35,10 +35,10 @@ range alone (01) or the coarse range alone (10).
 | Cell | Contents |
 |---|---|
 | baira_cdac | both arrays, 1024 cap_cmim units of 10 fF, drawn by layout/baira_cdac.py as one common-centroid layout with a ring of dummy units |
-| baira_nonoverlap | the sampling gates of every bottom-plate switch and the reference enable, made once with break-before-make |
-| baira_bitswitch | one P bottom plate: TG to VINP on the shared sampling gates, TG to VREFH and nmos to VRL interlocked with each other |
-| baira_sampler | top-plate TGs to VCM, the N array's bottom-plate switches |
-| baira_refsel | VREFH from VRH or VRF |
+| baira_nonoverlap | the sampling gates of every bottom-plate switch and the reference enable, made once with break-before-make, drawn by layout/baira_nonoverlap.py |
+| baira_bitswitch_u256 to baira_bitswitch_u1 | one P bottom plate: TG to VINP on the shared sampling gates, TG to VREFH and nmos to VRL interlocked with each other; nine sizes, written by spice/bitswitch_netlist.py and drawn by layout/baira_bitswitch.py from sizing/tables/bitswitch_groups.csv |
+| baira_sampler | top-plate TGs to VCM, the N array's bottom-plate switches, drawn by layout/baira_sampler.py with the top switches mirrored on one gate wire |
+| baira_refsel | VREFH from VRH or VRF, drawn by layout/baira_refsel.py |
 | baira_preamp, baira_latch | NMOS-pair preamplifier with band-limiting load, StrongARM latch with SR hold, drawn by layout/baira_preamp.py and layout/baira_latch.py with common-centroid pairs and mirrored nodes |
 | baira_bias | diode input on IBIAS, gated by PDA, drawn by layout/baira_bias.py |
 | baira_sar | SystemVerilog sequencing, range flag and mode, word assembly, power-down |
@@ -48,17 +48,18 @@ A fine result is the word {000, B} and a coarse result {B, 100}.
 
 ## Results
 
-Figures from one `.ci/run` on a clean clone of commit bdf0c1b. Every row of the
+Figures from one `.ci/run` on a clean clone of commit 5c2319e. Every row of the
 specification is met at every corner it names, and every configuration ended
 SIGNOFF PASS: signoff/baira.toml, signoff/cdac.toml and the drawn cells'
-signoff/preamp.toml, signoff/latch.toml and signoff/bias.toml. Every converter
-figure comes from the whole converter with the extracted array, preamplifier,
-latch and bias: baira_cdac, baira_preamp, baira_latch and baira_bias are built
-from their layout scripts and extracted by the sign-off, while the switches
-(sampler, reference selector, non-overlap cell and bitswitches) and the wires
-between the cells are simulated from their schematics with estimated wire
-loads, and the logic runs by co-simulation. The sign-off's own table labels
-these figures as schematic, because cells other than those four have no
+signoff/preamp.toml, latch.toml, bias.toml, sampler.toml, nonoverlap.toml,
+refsel.toml and bitswitch.toml. Every converter figure comes from the whole
+converter with every analog leaf extracted: the array, the preamplifier, the
+latch, the bias, the sampler, the reference selector, the non-overlap cell and
+the nine bitswitch sizes are built from their layout scripts and extracted by
+the sign-off. Only the wires between the cells are still estimates in the
+parents, and the logic runs by co-simulation. The sign-off's own table labels
+the converter's figures as schematic, because the benches' kit buffers, which
+stand for the logic's drivers, are simulated from their SPICE netlists with no
 layout. The comparator figure comes from the drawn comparator and bias alone,
 extracted. The model's figures come from the real-number model with
 parameters from decks on the same circuit at the same corner and sample. Rows
@@ -67,48 +68,56 @@ specification's error limits.
 
 | Row | Limit | Worst figure | Corner | Margin | Run |
 |---|---|---|---|---|---|
-| typical_fine_error | 2 LSB | 0 LSB | typical | 2 LSB | convert_typical, extracted cells |
-| typical_coarse_error | 12 LSB | 2 LSB | typical | 10 LSB | convert_typical, extracted cells |
-| power | 200 uW | 50.1 uW | typical | 149.9 uW | convert_typical, extracted cells |
+| typical_fine_error | 2 LSB | 1 LSB | typical | 1 LSB | convert_typical, extracted cells |
+| typical_coarse_error | 12 LSB | 1 LSB | typical | 11 LSB | convert_typical, extracted cells |
+| power | 200 uW | 50.9 uW | typical | 149.1 uW | convert_typical, extracted cells |
 | wake_conversion | 2 us | 1.211 us | slow_cold | 0.789 us | convert, three corners, extracted cells |
-| fine_error | 2 LSB | 0 LSB | every corner | 2 LSB | convert, three corners, extracted cells |
-| coarse_error | 12 LSB | 2 LSB | typical, fast_hot | 10 LSB | convert, three corners, extracted cells |
-| offset | +/-8 mV | -2.73 mV | fast_hot, sample 10 | 5.27 mV | offset, 16 samples at each corner, extracted cells |
-| powerdown_current | 2 uA | 0.158 uA | fast_hot | 1.84 uA | powerdown, extracted cells |
+| fine_error | 2 LSB | 1 LSB | typical | 1 LSB | convert, three corners, extracted cells |
+| coarse_error | 12 LSB | 2 LSB | fast_hot | 10 LSB | convert, three corners, extracted cells |
+| offset | +/-8 mV | 4.69 mV | fast_hot, sample 10 | 3.31 mV | offset, 16 samples at each corner, extracted cells |
+| powerdown_current | 2 uA | 0.157 uA | fast_hot | 1.84 uA | powerdown, extracted cells |
 | comparator_offset_sigma (stretch) | 2 mV | 0.95 mV sigma | typical | 1.05 mV | comparator, 16 samples, drawn comparator and bias, extracted |
-| dnl | +/-0.9 LSB | -0.347 LSB | fast_hot, sample 3 | 0.553 LSB | model, plain and 8 samples at each corner |
+| dnl | +/-0.9 LSB | -0.329 LSB | typical, sample 3 | 0.571 LSB | model, plain and 8 samples at each corner |
 | missing_codes | 0 | 0 | every run | 0 | model, plain and 8 samples at each corner |
-| inl | +/-1.5 LSB | -0.309 LSB | fast_hot, sample 7 | 1.191 LSB | model, plain and 8 samples at each corner |
-| dynamic_range | 70 dB | 75.56 dB | fast_hot | 5.56 dB | model, plain at each corner |
-| fine_noise | 253 uV | 133.5 uV | fast_hot | 119.5 uV | model, plain at each corner |
-| dynamic_range_stretch (stretch) | 74 dB | 75.56 dB | fast_hot | 1.56 dB | model, plain at each corner |
-| model_agreement | 1 LSB | 0 LSB | every corner | 1 LSB | agreement, three corners, transistors with the extracted cells against the model |
+| inl | +/-1.5 LSB | 0.296 LSB | fast_hot, sample 2 | 1.204 LSB | model, plain and 8 samples at each corner |
+| dynamic_range | 70 dB | 75.54 dB | fast_hot | 5.54 dB | model, plain at each corner |
+| fine_noise | 253 uV | 133.6 uV | fast_hot | 119.4 uV | model, plain at each corner |
+| dynamic_range_stretch (stretch) | 74 dB | 75.54 dB | fast_hot | 1.54 dB | model, plain at each corner |
+| model_agreement | 1 LSB | 1 LSB | typical | 0 LSB | agreement, three corners, transistors with the extracted cells against the model |
 | logic_bench | 0 | 0 failures of 7321 checks | no corner | 0 | logic, model with the ideal parameter set, Icarus |
 | logic_reset | 0 | 0 unknown outputs | no corner | 0 | logic, reset test in Icarus |
 | logic_setup_slack | 0 ns | 6.282 ns | slow Liberty | 6.282 ns | flow, routed, 5% derate |
 | logic_hold_slack | 0 ns | 0.080 ns | fast Liberty | 0.080 ns | flow, routed, 5% derate |
 | logic_route_violations | 0 | 0 | | 0 | flow, routed |
 | logic_derate | 5% | 5.0% | | 0 | flow, measured on the arrival at data[0] |
-| forced_fine_error (own) | 2 LSB | 0 LSB | every corner | 2 LSB | agreement, three corners, extracted cells |
-| forced_coarse_error (own) | 12 LSB | 2 LSB | typical, fast_hot | 10 LSB | agreement, three corners, extracted cells |
+| forced_fine_error (own) | 2 LSB | 1 LSB | typical | 1 LSB | agreement, three corners, extracted cells |
+| forced_coarse_error (own) | 12 LSB | 2 LSB | fast_hot | 10 LSB | agreement, three corners, extracted cells |
 | overlap_fine_error (own) | 2 LSB | 1 LSB | every run | 1 LSB | model, noise off, plain and 8 samples at each corner |
 | overlap_fine_missing (own) | 0 | 0 | every run | 0 | model, noise off, plain and 8 samples at each corner |
-| overlap_coarse_error (own) | 12 LSB | 6 LSB | typical and fast_hot, sample 3 | 6 LSB | model, noise off, plain and 8 samples at each corner |
+| overlap_coarse_error (own) | 12 LSB | 6 LSB | typical, sample 3 | 6 LSB | model, noise off, plain and 8 samples at each corner |
 | overlap_auto_fine_error (own) | 2 LSB | 1 LSB | every run | 1 LSB | model, noise off, plain and 8 samples at each corner |
 | overlap_auto_coarse_error (own) | 12 LSB | 6 LSB | typical, sample 3 | 6 LSB | model, noise off, plain and 8 samples at each corner |
-| goal on spec.dynamic_range (own) | 74 dB | 75.56 dB | fast_hot | 1.56 dB | the dynamic_range row's worst corner |
+| goal on spec.dynamic_range (own) | 74 dB | 75.54 dB | fast_hot | 1.54 dB | the dynamic_range row's worst corner |
 | weight_error (signoff/cdac.toml) | 0.1 unit | 0.050 unit | fast_hot | 0.050 unit | cdac_weights, three corners, extracted array |
 | input_capacitance (signoff/preamp.toml) | 280 fF | 239.4 fF | slow_cold | 40.6 fF | preamp_input, both sides, three corners, extracted preamplifier |
 | latch_trip (signoff/latch.toml) | +/-3 mV | -0.146 mV | fast_hot | 2.85 mV | latch_trip, three corners, extracted latch |
 | bias_settling (signoff/bias.toml) | 250 ns | 168.3 ns | typical | 81.7 ns | bias_settle, three corners, extracted bias |
+| sampler_pedestal (signoff/sampler.toml) | +/-500 uV | -14.1 uV | fast_hot | 486 uV | sampler_pedestal, three corners, extracted sampler |
+| refsel_settling (signoff/refsel.toml) | 35 ns | 9.26 ns | slow_cold | 25.7 ns | refsel_settle, three corners, extracted reference selector |
+| nonoverlap_delay (signoff/nonoverlap.toml) | 28 ns | 3.65 ns | slow_cold | 24.3 ns | nonoverlap_delay, three corners, extracted non-overlap cell |
+| settle_u256 to settle_u1 (signoff/bitswitch.toml) | 35 ns | 27.78 ns (u256) | slow_cold | 7.2 ns | bitswitch_settle, each size with its group's load, three corners, extracted bitswitches |
 
 LSB is a 12-bit LSB (195.3 uV) in the error rows and an LSB of the selected
-range in the model's rows. The offset spans -1.95 to 1.37 mV at typical,
--1.56 to 1.37 mV at slow_cold and -2.73 to 1.37 mV at fast_hot. The total
-fine-range noise at the input is 110.4, 100.1 and 133.5 uV and the dynamic
-range 77.2, 78.1 and 75.6 dB at typical, slow_cold and fast_hot. The model
-agrees with the transistors word for word at the three corners over all
-thirteen agreement inputs, the forced ranges included. The overlap errors of an ideal converter are
+range in the model's rows. The offset spans -2.93 to 3.91 mV at typical,
+-2.54 to 3.71 mV at slow_cold and -3.52 to 4.69 mV at fast_hot, a sigma of
+1.82 and 2.24 mV at typical and fast_hot against the plan's 1.6 mV (see the
+Switches page of doc/, section Offset with mismatch). The total fine-range
+noise at the input is 110.5, 100.2 and 133.6 uV and the dynamic range 77.2,
+78.0 and 75.5 dB at typical, slow_cold and fast_hot. The model agrees with the
+transistors word for word at slow_cold and fast_hot over all thirteen
+agreement inputs, the forced ranges included; at typical three fine words of
+the model lie one code below the transistors' (50.098 mV twice and 98.93 mV
+fine only), within the row's 1 LSB. The overlap errors of an ideal converter are
 up to 1 code for fine words and up to 5 for coarse words, because a coarse
 word 8B + 4 lies -3 to +4 codes from the ideal 12-bit code and the mid-fine
 reference adds its own quantization.
@@ -135,7 +144,14 @@ The drawn preamplifier covers 1,960 um2, the latch 579 um2 and the bias
 no violation on any drawn cell's GDS. The trip point of the drawn comparator
 without mismatch is 0.008, 0.008 and 0.065 mV at the converter input at
 typical, slow_cold and fast_hot, against the plan's 0.5 mV for the drawn
-comparator and sampler. The comparator's .noise estimate, preamplifier and
+comparator and sampler. The sampler covers 249 um2, the reference selector
+331 um2, the non-overlap cell 207 um2 and each bitswitch size 326 um2, each
+with zero DRC errors and an LVS match. With every leaf drawn, one conversion
+of the mid-fine input without mismatch reads -0.0003, -0.0003 and -0.196 mV
+of offset at typical, slow_cold and fast_hot, within one fine LSB of zero
+(`signoff sim signoff/baira.toml offset --samples 0`), and the model's
+sampling pedestal is 111, 59 and 229 uV (model bench, plain runs). The
+comparator's .noise estimate, preamplifier and
 latch together, is 74.5, 64.7 and 96.6 uV rms at typical, slow_cold and
 fast_hot against the 120 uV budget (the model bench's noise deck, extracted
 cells). It is an estimate, because
@@ -153,51 +169,48 @@ or start-up row applies. The wake-up is shown by wake_conversion.
 ## Run times
 
 CPU time of one ngspice run, one thread, from the clean-clone CI run of commit
-bdf0c1b, in which up to eight runs shared the 8-core machine. The runs are
+5c2319e, in which up to eight runs shared the 8-core machine. The runs are
 timed from their folders' file times (from the deck or command's start to its
 last log), which stand for their CPU time because each single-threaded run had
-a core of its own. The five converter decks run with `set xtrtol=7`, which
-gives ngspice back its default truncation tolerance that the XSPICE devices of
-the co-simulation cut to 1. Every judged figure was compared under both
-settings, and one offset sample moved by one code (the Run time page of doc/,
-section Truncation tolerance).
+a core of its own. Every analog leaf is extracted in these runs. The five
+converter decks run with `set xtrtol=7`, which gives ngspice back its default
+truncation tolerance that the XSPICE devices of the co-simulation cut to 1.
+Every judged figure was compared under both settings, and one offset sample
+moved by one code (the Run time page of doc/, section Truncation tolerance).
 
 | Bench | Simulated | CPU time |
 |---|---|---|
-| convert_typical, typical | 8.3 us, 100 clock cycles | 381 s (3.8 s a cycle) |
-| convert, three corners | 6.3 us, 76 cycles | 284 to 294 s (3.7 to 3.9 s a cycle), 14.4 CPU minutes |
-| offset, one sample | 1.28 us | 46 to 73 s, 47.7 CPU minutes for the 48 |
-| comparator, one sample | drawn comparator and bias alone | 23 to 34 s, 7.2 CPU minutes for the 16 |
-| powerdown, fast_hot | 1 us | 28 s |
-| model, one run | weights, comparator and noise decks, two forced sines of 100,000 conversions, the overlap record | 71 to 88 s, 35.3 CPU minutes for the 27 runs |
-| agreement, one corner | parameter decks and the thirteen-input converter run (13.3 us, 160 cycles) | 611 to 695 s, 32.9 CPU minutes for the three corners |
+| convert_typical, typical | 8.3 us, 100 clock cycles | 421 s (4.2 s a cycle) |
+| convert, three corners | 6.3 us, 76 cycles | 310 to 349 s (4.1 to 4.6 s a cycle), 16.5 CPU minutes |
+| offset, one sample | 1.28 us | 46 to 74 s, 47.2 CPU minutes for the 48 |
+| comparator, one sample | drawn comparator and bias alone | 23 to 32 s, 7.2 CPU minutes for the 16 |
+| powerdown, fast_hot | 1 us | 44 s |
+| model, one run | weights, comparator and noise decks, two forced sines of 100,000 conversions, the overlap record | 68 to 83 s, 34.6 CPU minutes for the 27 runs |
+| agreement, one corner | parameter decks and the thirteen-input converter run (13.3 us, 160 cycles) | 638 to 694 s, 33.6 CPU minutes for the three corners |
 | logic | logic bench and reset test in Icarus | under 1 s |
-| flow | ORFS flow and slow and fast timing | 165 s |
-| faults of signoff/baira.toml | the logic fault, the bias fault's powerdown rerun, the band-limit fault's check on a clean and a patched copy | 131 s of wall time |
-| signoff/cdac.toml, preamp.toml, latch.toml and bias.toml | DRC, LVS, extraction and each cell's row, the array's layout fault | 18, 11, 35 and 11 s of wall time |
+| flow | ORFS flow and slow and fast timing | 141 s |
+| faults of signoff/baira.toml | the logic fault, the bias fault's powerdown rerun, the band-limit fault's check on a clean and a patched copy | 129 s of wall time |
+| signoff/cdac.toml, preamp.toml, latch.toml and bias.toml | DRC, LVS, extraction and each cell's row, the array's layout fault | 13, 9, 35 and 10 s of wall time |
+| signoff/sampler.toml, nonoverlap.toml, refsel.toml and bitswitch.toml | DRC, LVS, extraction and each cell's row (nine sizes in bitswitch.toml) | 11, 10, 14 and 34 s of wall time |
 
-Per corner the convert runs of the CI took 284, 284 and 294 s at typical,
-slow_cold and fast_hot (3.73, 3.74 and 3.87 s a cycle). Run again after it,
-three runs alone on the 8-core machine, each with a core to itself and no
-other load, the same bench took 216, 212 and 224 s of CPU (2.85, 2.79 and
-2.95 s a cycle, `/usr/bin/time` around `signoff sim signoff/baira.toml convert
---corner ...`), which shows how much of the CI figure is the load of a full
-machine.
+Per corner the convert runs took 329, 310 and 349 s at typical, slow_cold and
+fast_hot (4.33, 4.08 and 4.59 s a cycle), against 284, 284 and 294 s in the
+CI run of commit bdf0c1b, in which the switches still ran from their
+schematics. One offset run at typical, alone on the machine, took 63 s with
+every leaf extracted and 53 s on that earlier tree. The switches were first
+drawn in fingers of 2 to 4 um, and the same run then took 91 s, because every
+finger is one extracted device; they are now drawn in fingers of up to 8 um
+(failure note converter-cpu-one-device-a-finger). At 4.1 to 4.6 s a clock
+cycle the converter stays inside the plan's 4.8 s. The transistor benches
+(offset, convert, convert_typical, comparator and powerdown) took 78.6 CPU
+minutes against the plan's line of 70 for them, the model bench 34.6 against
+30 and the agreement 33.6 against 30, while the whole run stays inside the
+plan's total. The model bench and the comparator hold no XSPICE device, so the
+tolerance does not reach them.
 
-With the drawn cells the converter costs the same as with their schematics
-(convert at typical, 532 s against 531 s, run side by side), and at 3.7 to
-3.9 s a clock cycle it stays inside the plan's 4.8 s. Without xtrtol the same
-cells cost 5.4 to 5.6 s a cycle in a whole sign-off run, which came to
-156 CPU minutes for the spec check alone. The transistor benches (offset,
-convert, convert_typical, comparator and powerdown) took 76.2 CPU minutes and
-about 78 with the faults, against the plan's line of 70 for them, the model
-bench 35.3 against 30 and the agreement 32.9 against 30, while the whole run
-stays inside the plan's total. The model bench and the comparator hold no XSPICE
-device, so the tolerance does not reach them.
-
-The whole `.ci/run` on a clean clone of commit bdf0c1b took 1742 s of wall
-time on 8 cores and 153.2 CPU minutes (151.8 user and 1.5 system), against the
-plan's 180, which is about 77 minutes of wall time on 2 cores.
+The whole `.ci/run` on a clean clone of commit 5c2319e took 1804 s of wall
+time on 8 cores and 158.3 CPU minutes (156.7 user and 1.6 system), against the
+plan's 180, which is about 80 minutes of wall time on 2 cores.
 
 ## Use
 
@@ -230,8 +243,10 @@ testbench at the four crossings:
 
 `make array` runs the array's own sign-off (DRC, LVS and the extracted
 weights), and `make picture` draws the PNG of every drawn cell for its page
-from the built GDS. `make cells` signs off the drawn preamplifier, latch and
-bias alone (signoff/preamp.toml, latch.toml and bias.toml), as CI does.
+from the built GDS. `make cells` signs off every other drawn leaf alone
+(signoff/preamp.toml, latch.toml, bias.toml, sampler.toml, nonoverlap.toml,
+refsel.toml and bitswitch.toml), as CI does. `make netlists` rewrites the
+generated schematics of the array and of the bitswitch sizes.
 
 The model, the logic and the flow have targets of their own:
 
