@@ -228,13 +228,25 @@ the bitswitches' sampling gates only                   16       1.05        -1.7
 the bitswitches' VREFH and VRL switches only           16       1.14        -1.76 to 2.34
 =====================================================  =======  ==========  ===============
 
-The switches' mismatch, not the drawing, adds the spread, and it comes from
-the bitswitches and from the cells that time them rather than from the
-sampler, but no single group of devices carries it. A static charge error
-from any of these switches should vanish, because the top plates keep their
-charge once the top switches open and the bottom plates end on the
-references, so the mechanism is still open and is listed in signoff/pending.
-Sixteen samples give the sigma to about 18%.
+Because the kit's agauss takes no random number where the mismatch is turned
+off, every copy above also drew different mismatch for the comparator, whose
+devices follow the switches in the netlist. Two more copies put the comparator
+and the bias first in spice/baira_analog.spice, so that both drew the same
+comparator mismatch, one with the switches' mismatch on and one with it off.
+Their 8 samples at typical gave the same offsets, -0.98, 0.20 (0.00 without
+the switches' mismatch), 0.78, -0.98, -1.56, 1.37, -0.78 and -0.78 mV. In ten
+samples of the first copy (every switch mismatched, the netlist in its own
+order), the sampled input was within 1 uV of the source, the pedestal lay
+between 178 and 212 uV and the top-plate difference after the range step
+within 60 uV of its mean, while the offsets spread from -2.93 to 3.91 mV.
+
+So the switches add at most one code to the offset, and the spread is the
+comparator's. Over the nine copies (95 degrees of freedom) the pooled sigma
+is 1.26 mV at typical, within the plan's 1.6 mV, and the CI run's 16 samples
+are a high draw of the comparator's mismatch. The offset row's own samples
+are still above the budget, so the item stays in signoff/pending until the
+comparator's offset is looked at in the converter, where its preamplifier
+recovers from the range cycle before the first fine decision.
 
 Design failures met while drawing the switches are in doc/failures:
 bitswitch-via-pad-notches, bitswitch-middle-groups-slow and

@@ -110,8 +110,10 @@ specification's error limits.
 LSB is a 12-bit LSB (195.3 uV) in the error rows and an LSB of the selected
 range in the model's rows. The offset spans -2.93 to 3.91 mV at typical,
 -2.54 to 3.71 mV at slow_cold and -3.52 to 4.69 mV at fast_hot, a sigma of
-1.82 and 2.24 mV at typical and fast_hot against the plan's 1.6 mV (see the
-Switches page of doc/, section Offset with mismatch). The total fine-range
+1.82 and 2.24 mV at typical and fast_hot against the plan's 1.6 mV. Paired
+runs show that the switches' mismatch adds at most one code, so the spread is
+the comparator's draws (the Switches page of doc/, section Offset with
+mismatch, and signoff/pending). The total fine-range
 noise at the input is 110.5, 100.2 and 133.6 uV and the dynamic range 77.2,
 78.0 and 75.5 dB at typical, slow_cold and fast_hot. The model agrees with the
 transistors word for word at slow_cold and fast_hot over all thirteen
@@ -210,7 +212,13 @@ tolerance does not reach them.
 
 The whole `.ci/run` on a clean clone of commit 5c2319e took 1804 s of wall
 time on 8 cores and 158.3 CPU minutes (156.7 user and 1.6 system), against the
-plan's 180, which is about 80 minutes of wall time on 2 cores.
+plan's 180, which is about 80 minutes of wall time on 2 cores. A second
+`.ci/run` on a clean clone of commit 7ac5136, which changes only documents and
+the pending list, gave the same figures and verdicts in 1930 s and
+174.3 CPU minutes (172.5 user and 1.8 system). Its model bench took
+48.7 CPU minutes against 34.6, with the same figures, so the machine's speed
+alone moves the total by about a tenth, and the run stays within the plan's
+180 with little to spare.
 
 ## Use
 
