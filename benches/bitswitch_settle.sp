@@ -3,10 +3,9 @@ baira bitswitches: bottom-plate settling of every drawn size with its own group'
 * each size drives its group's units as one cap_cmim from BP to a top plate held
 * at vcm, with the side chosen for the same capacitance as the units (area and
 * perimeter), plus the group's bottom-plate wiring as a plain capacitor. the
-* wiring is every capacitance of the group's net in the extraction of the drawn
-* array (signoff extract of signoff/cdac.toml), to the other groups, BN, TOPN,
-* TOPP outside the units and the substrate; the unit group takes BP0, the larger
-* of BP0 and BPD
+* wiring is the wiring_ff column of sizing/tables/bottom_plate_wiring.csv, every
+* capacitance of the group's net in the drawn array's extraction; the unit group
+* takes BP0, the larger of BP0 and BPD
 
 .param start=100n step=300n gap=150n
 

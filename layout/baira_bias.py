@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
 """Draw baira_bias, the gated bias mirror, from the kit's PCells."""
 
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 
 # rows (um): nmos actives start at y 0, pmos actives at PMOS_Y
 PMOS_Y = 2.6
@@ -115,15 +113,5 @@ def draw(layout, top):
     kit.label(top, kit.METAL1, "PDAB", INVERTER_X + 0.66, 1.8)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "baira_bias.gds"))
-    args = parser.parse_args(argv)
-
-    layout, top = kit.new_layout("baira_bias")
-    draw(layout, top)
-    kit.write(layout, top, args.out)
-
-
 if __name__ == "__main__":
-    main()
+    kit.main("baira_bias", draw, __doc__)

@@ -10,7 +10,7 @@ ROOT = HERE.parent
 sys.path[:0] = [str(HERE), str(ROOT / "spice")]
 import kit  # noqa: E402
 from kit import GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD  # noqa: E402
-from bitswitch_netlist import cell_name, fingers, sizes  # noqa: E402
+from bitswitch_netlist import FINGER_MAX, cell_name, fingers, sizes  # noqa: E402
 
 PITCH = 0.51
 
@@ -26,7 +26,7 @@ CHANGE_Y = 6.8
 
 # switch block: pmos row bottom-aligned, nmos row top-aligned, gate bars outside both;
 # the rows leave room for the widest finger that the schematics allow
-MAX_FINGER = 8.0
+MAX_FINGER = float(FINGER_MAX)
 PMOS_BAR, PMOS_BASE = 7.4, 7.7
 WELL = (4.59, PMOS_BASE + MAX_FINGER + 0.4)
 NMOS_TOP = WELL[1] + 0.4 + MAX_FINGER

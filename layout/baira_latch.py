@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Draw baira_latch, the StrongARM latch with its clock gate and output latch."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -9,7 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 from kit import GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 
 # the cell is drawn about x = 0, the N side (INP, DIFFN, LATN) on the left
 HALF_WIDTH = 8.6
@@ -39,28 +37,11 @@ ROW_BASES = (17.2, 25.2)
 STRAP_X = 8.4
 
 
-def strip(top, x, y1, y2):
-    kit.box(top, METAL1, x - 0.08, y1, x + 0.08, y2)
-
-
 def stack(top, x, y):
     """Metal1 to Metal3 on one spot, padded to the minimum areas."""
     kit.via(top, METAL1, METAL3, x, y)
     kit.box(top, METAL1, x - 0.15, y - 0.16, x + 0.15, y + 0.16)
     kit.box(top, METAL2, x - 0.24, y - 0.16, x + 0.24, y + 0.16)
-
-
-def gate_pad(top, x, y, reach=None):
-    """Poly contact with a Metal1 pad and a via to Metal2, its poly reaching the gate at x reach."""
-    if reach is not None:
-        kit.box(top, GATPOLY, x, y - 0.15, reach, y + 0.15)
-    kit.poly_contact(top, x, y)
-    kit.box(top, METAL1, x - 0.15, y - 0.16, x + 0.15, y + 0.16)
-    kit.via(top, METAL1, METAL2, x, y)
-
-
-def track(top, y, x1, x2):
-    kit.box(top, METAL2, min(x1, x2) - 0.145, y - 0.1, max(x1, x2) + 0.145, y + 0.1)
 
 
 def crossed_buses(top, low, high, sign, lower_reach, upper_reach, bridge=METAL1):
@@ -95,11 +76,11 @@ def draw_core(layout, top):
     # tail: VSS TAILMID TAIL TAILMID VSS, TAIL on the axis
     kit.place(top, kit.pcell(layout, "nmos", w="8u", l="0.13u", ng="4"), -1.17, TAIL_Y)
     for x in (-1.02, 1.02):
-        strip(top, x, RAIL, TAIL_Y)
+        kit.strip(top, x, RAIL, TAIL_Y)
     for x in (-0.51, 0.51):
         kit.via(top, METAL1, METAL2, x, TAIL_Y + 1.0, horizontal=False)
     kit.box(top, METAL2, -0.615, TAIL_Y + 0.855, 0.615, TAIL_Y + 1.145)
-    strip(top, 0, TAIL_Y + 2.0, TAIL_BAR)
+    kit.strip(top, 0, TAIL_Y + 2.0, TAIL_BAR)
     kit.box(top, GATPOLY, -0.83, 0.67, 0.83, TAIL_Y - 0.18)
     kit.poly_contact(top, 0, TAIL_GATE)
     kit.via(top, METAL1, METAL2, 0, TAIL_GATE)
@@ -111,9 +92,9 @@ def draw_core(layout, top):
     diffusion = [PAIR_X + 0.15 + PITCH_PAIR * k for k in range(19)]
     for k, x in enumerate(diffusion):
         if k % 2 == 1 or k in (0, 18):
-            strip(top, x, TAIL_BAR, PAIR_Y)
+            kit.strip(top, x, TAIL_BAR, PAIR_Y)
         else:
-            strip(top, x, PAIR_Y + 1.5, DIFF_HIGH + 0.145)
+            kit.strip(top, x, PAIR_Y + 1.5, DIFF_HIGH + 0.145)
             low = (PAIR_ORDER[k - 1] == "A") == (x < 0)
             kit.via(top, METAL1, METAL2, x, DIFF_LOW if low else DIFF_HIGH, horizontal=False)
     for j, kind in enumerate(PAIR_ORDER):
@@ -144,7 +125,7 @@ def draw_core(layout, top):
         # cross-coupled nmos, sources down to the own DIFF bus
         kit.place(top, kit.pcell(layout, "nmos", w="4u", l="0.5u", ng="2"), origin, CROSS_N_Y)
         for x in (centre - 0.88, centre + 0.88):
-            strip(top, x, DIFF_LOW - 0.145, CROSS_N_Y)
+            kit.strip(top, x, DIFF_LOW - 0.145, CROSS_N_Y)
             kit.via(top, METAL1, METAL2, x, DIFF_LOW, horizontal=False)
 
         # cross-coupled pmos, gates joined to the nmos gates
@@ -153,15 +134,15 @@ def draw_core(layout, top):
             kit.box(top, GATPOLY, gate, CROSS_N_Y + 2.18, gate + 0.5, CROSS_P_Y - 0.18)
 
         # the latch node runs from the nmos drain through the pmos and reset drains to its landing
-        strip(top, centre, CROSS_N_Y + 2.0, LANDING + 0.2)
+        kit.strip(top, centre, CROSS_N_Y + 2.0, LANDING + 0.2)
         kit.via(top, METAL1, METAL2, centre, LAT_LOW, horizontal=False)
         inner = centre - side * 0.88
         outer_gate = origin + 0.34 if side < 0 else origin + 1.72
-        gate_pad(top, inner, LAT_HIGH, outer_gate)
+        kit.gate_pad(top, inner, LAT_HIGH, outer_gate)
 
         # pmos sources up to the VDDA bus
         for x in (centre - 0.88, centre + 0.88):
-            strip(top, x, CROSS_P_Y + 2.0, VDDA_BUS + 0.145)
+            kit.strip(top, x, CROSS_P_Y + 2.0, VDDA_BUS + 0.145)
             kit.via(top, METAL1, METAL2, x, VDDA_BUS, horizontal=False)
 
         # reset pmos: latch node, VDDA, DIFF node, outwards from the latch node
@@ -169,10 +150,10 @@ def draw_core(layout, top):
                   centre - side * 0.15, RESET_Y, mirror=side < 0)
         source = centre + side * 0.51
         diff = centre + side * 1.02
-        strip(top, source, VDDA_BUS - 0.145, RESET_Y)
+        kit.strip(top, source, VDDA_BUS - 0.145, RESET_Y)
         kit.box(top, METAL1, min(source, centre + side * 0.88) - 0.105, VDDA_BUS - 0.145,
                 max(source, centre + side * 0.88) + 0.105, VDDA_BUS + 0.145)
-        strip(top, diff, RESET_Y + 0.5, LANDING + 0.2)
+        kit.strip(top, diff, RESET_Y + 0.5, LANDING + 0.2)
         gates = sorted((centre + side * 0.255, centre + side * 0.765))
         kit.box(top, GATPOLY, gates[0] - 0.065, RESET_Y + 0.58, gates[1] + 0.065, RESET_Y + 0.8)
         kit.box(top, GATPOLY, source - 0.15, RESET_Y + 0.75, source + 0.15, LCLK_LINE + 0.15)
@@ -200,9 +181,9 @@ def draw_core(layout, top):
     kit.box(top, METAL2, -HALF_WIDTH, VDDA_BUS - 0.1, HALF_WIDTH, VDDA_BUS + 0.1)
     # LCLK comes down the axis to its line and goes on to the tail on both sides,
     # which leaves the axis free for the bus crossings
-    track(top, LCLK_LINE, -LCLK_X, LCLK_X)
+    kit.track(top, LCLK_LINE, -LCLK_X, LCLK_X)
     kit.via(top, METAL2, METAL3, 0, LCLK_LINE)
-    track(top, TAIL_GATE, -LCLK_X, LCLK_X)
+    kit.track(top, TAIL_GATE, -LCLK_X, LCLK_X)
     for x in (-LCLK_X, LCLK_X):
         kit.box(top, METAL3, x - 0.1, TAIL_GATE, x + 0.1, LCLK_LINE)
         kit.via(top, METAL2, METAL3, x, TAIL_GATE)
@@ -257,7 +238,7 @@ def inverter(layout, top, frame, x0, wn, wp, input_track, output_track, sign=1):
     box(METAL1, 0.58, nmos_y, 0.74, pmos_y + wp)
     box(GATPOLY, 0.34, nmos_y + wn, 0.47, pmos_y)
     box(GATPOLY, 0, input_track - 0.15, 0.47, input_track + 0.15)
-    gate_pad(top, x0 + sign * 0.15, input_track)
+    kit.gate_pad(top, x0 + sign * 0.15, input_track)
     kit.via(top, METAL1, METAL2, x0 + sign * 0.66, output_track, horizontal=False)
     return x0 + sign * 0.15, x0 + sign * 0.66
 
@@ -279,8 +260,8 @@ def nor(layout, top, frame, x0, wn, wp, first_track, second_track, output_track,
         box(GATPOLY, gate, nmos_y + wn, gate + 0.13, pmos_y)
     box(GATPOLY, 0, first_track - 0.15, 0.47, first_track + 0.15)
     box(GATPOLY, 0.85, second_track - 0.15, 1.8, second_track + 0.15)
-    gate_pad(top, x0 + sign * 0.15, first_track)
-    gate_pad(top, x0 + sign * 1.65, second_track)
+    kit.gate_pad(top, x0 + sign * 0.15, first_track)
+    kit.gate_pad(top, x0 + sign * 1.65, second_track)
     kit.via(top, METAL1, METAL2, x0 + sign * 1.17, output_track, horizontal=False)
     return x0 + sign * 0.15, x0 + sign * 1.65, x0 + sign * 1.17
 
@@ -294,10 +275,10 @@ def draw_logic(layout, top):
     set_in, dec_in, decb_out = nor(layout, top, frame, -5.09, 0.5, 2, set_reset, dec, decb)
     reset_in, decb_in, dec_out = nor(layout, top, frame, 5.09, 0.5, 2, set_reset, decb, dec, sign=-1)
     implant(top, frame, -5.09, 5.09)
-    track(top, set_reset, set_in, set_out)
-    track(top, set_reset, reset_out, reset_in)
-    track(top, dec, dec_in, HALF_WIDTH - 0.145)
-    track(top, decb, decb_out, decb_in)
+    kit.track(top, set_reset, set_in, set_out)
+    kit.track(top, set_reset, reset_out, reset_in)
+    kit.track(top, dec, dec_in, HALF_WIDTH - 0.145)
+    kit.track(top, decb, decb_out, decb_in)
     kit.pin(top, METAL2, "DEC", HALF_WIDTH - 0.4, dec - 0.1, HALF_WIDTH, dec + 0.1)
     for x in (latn, latp):
         stack(top, x, lat)
@@ -312,11 +293,11 @@ def draw_logic(layout, top):
     gate_in, gateb_out = inverter(layout, top, frame, -2.0, 0.5, 1, second, first)
     gateb_in, lclk_out = inverter(layout, top, frame, -0.66, 1, 2, first, third)
     implant(top, frame, -5.7, -0.66 + 0.81)
-    track(top, first, -HALF_WIDTH + 0.145, len_in)
-    track(top, second, lenb_out, lenb_in)
-    track(top, third, -HALF_WIDTH + 0.145, clk_in)
-    track(top, second, gate_out, gate_in)
-    track(top, first, gateb_out, gateb_in)
+    kit.track(top, first, -HALF_WIDTH + 0.145, len_in)
+    kit.track(top, second, lenb_out, lenb_in)
+    kit.track(top, third, -HALF_WIDTH + 0.145, clk_in)
+    kit.track(top, second, gate_out, gate_in)
+    kit.track(top, first, gateb_out, gateb_in)
     kit.pin(top, METAL2, "LEN", -HALF_WIDTH, first - 0.1, -HALF_WIDTH + 0.4, first + 0.1)
     kit.pin(top, METAL2, "CLK", -HALF_WIDTH, third - 0.1, -HALF_WIDTH + 0.4, third + 0.1)
     stack(top, lclk_out, third)
@@ -336,16 +317,10 @@ def draw_logic(layout, top):
     kit.pin(top, METAL1, "VDDA", HALF_WIDTH - 1.0, vdda_high - RAIL / 2, HALF_WIDTH, vdda_high + RAIL / 2)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "baira_latch.gds"))
-    args = parser.parse_args(argv)
-
-    layout, top = kit.new_layout("baira_latch")
+def draw(layout, top):
     draw_core(layout, top)
     draw_logic(layout, top)
-    kit.write(layout, top, args.out)
 
 
 if __name__ == "__main__":
-    main()
+    kit.main("baira_latch", draw, __doc__)

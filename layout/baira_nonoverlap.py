@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Draw baira_nonoverlap, the shared sampling and reference phases, as one pair of logic rows."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -9,7 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 from kit import GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 
 # rows: VSS rail, nmos, five Metal2 tracks, pmos, VDDA rail
 RAIL = 0.3
@@ -34,17 +32,6 @@ def column_x(index):
     return FIRST + PITCH * index
 
 
-def track(top, y, x1, x2):
-    kit.box(top, METAL2, min(x1, x2) - 0.145, y - 0.1, max(x1, x2) + 0.145, y + 0.1)
-
-
-def gate_pad(top, x, y):
-    """Poly contact with a Metal1 pad and a via to its Metal2 track."""
-    kit.poly_contact(top, x, y)
-    kit.box(top, METAL1, x - 0.15, y - 0.16, x + 0.15, y + 0.16)
-    kit.via(top, METAL1, METAL2, x, y)
-
-
 def column(layout, top, index, wn, wp, lp, input_track, output_track=None, pmos_source=True):
     """nmos source on VSS, pmos source on VDDA unless pmos_source is False; returns the pads' x."""
     x = column_x(index)
@@ -56,7 +43,7 @@ def column(layout, top, index, wn, wp, lp, input_track, output_track=None, pmos_
 
     kit.box(top, GATPOLY, x + 0.34, NMOS_Y + wn, x + 0.47, PMOS_Y)
     kit.box(top, GATPOLY, x, input_track - 0.15, x + 0.47, input_track + 0.15)
-    gate_pad(top, x + 0.15, input_track)
+    kit.gate_pad(top, x + 0.15, input_track)
 
     if output_track is not None:
         kit.box(top, METAL1, x + 0.58, NMOS_Y + wn - 0.05, x + 0.74, PMOS_Y + 0.05)
@@ -113,19 +100,19 @@ def draw_gates(layout, top):
     rghi_load, rphi_load = draw_loads(layout, top, fourth, second)
 
     # tracks
-    track(top, first, 0, smp_nor_in)
-    track(top, second, smpb_out, smpb_in)
-    track(top, third, ref_in, ref_out)
-    track(top, fourth, rghi_in, rghi_load)
-    track(top, second, sen_out, sen_in)
-    track(top, fifth, sinb_out, sinb_in)
+    kit.track(top, first, 0, smp_nor_in)
+    kit.track(top, second, smpb_out, smpb_in)
+    kit.track(top, third, ref_in, ref_out)
+    kit.track(top, fourth, rghi_in, rghi_load)
+    kit.track(top, second, sen_out, sen_in)
+    kit.track(top, fifth, sinb_out, sinb_in)
     # the short SINB segment carries three pads, and one patch over them avoids notches
     kit.box(top, METAL2, sinb_out - 0.105, fifth - 0.145, sinb_in + 0.145, fifth + 0.145)
-    track(top, second, sin_out, sin_in)
-    track(top, fifth, ren_out, ren_in)
-    track(top, first, refb_out, replica_in)
-    track(top, fifth, rahi_out, rahi_in)
-    track(top, second, rphi_out, rphi_load)
+    kit.track(top, second, sin_out, sin_in)
+    kit.track(top, fifth, ren_out, ren_in)
+    kit.track(top, first, refb_out, replica_in)
+    kit.track(top, fifth, rahi_out, rahi_in)
+    kit.track(top, second, rphi_out, rphi_load)
 
     # outputs go up to the top edge on Metal3
     for name, y, x in (("SINB", fifth, 6.4), ("SIN", second, 8.5),
@@ -153,11 +140,11 @@ def draw_loads(layout, top, rghi, rphi):
     nmos_top = NMOS_Y + 2.57 + 0.18
     kit.box(top, GATPOLY, x + 0.34, nmos_top, x + 1.49, nmos_top + 0.3)
     kit.box(top, GATPOLY, x + 0.34, nmos_top, x + 0.47, rghi)
-    gate_pad(top, x + 0.405, rghi)
+    kit.gate_pad(top, x + 0.405, rghi)
     pmos_bottom = PMOS_Y - 0.18
     kit.box(top, GATPOLY, x + 0.34, pmos_bottom - 0.3, x + 1.49, pmos_bottom)
     kit.box(top, GATPOLY, x + 1.36, rphi, x + 1.49, pmos_bottom)
-    gate_pad(top, x + 1.425, rphi)
+    kit.gate_pad(top, x + 1.425, rphi)
     return x + 0.405, x + 1.425
 
 
@@ -173,16 +160,10 @@ def draw_rows(layout, top):
     kit.pin(top, METAL1, "VDDA", 0, VDDA_Y, 1.0, TOP_EDGE)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "baira_nonoverlap.gds"))
-    args = parser.parse_args(argv)
-
-    layout, top = kit.new_layout("baira_nonoverlap")
+def draw(layout, top):
     draw_rows(layout, top)
     draw_gates(layout, top)
-    kit.write(layout, top, args.out)
 
 
 if __name__ == "__main__":
-    main()
+    kit.main("baira_nonoverlap", draw, __doc__)

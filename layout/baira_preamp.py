@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Draw baira_preamp, the comparator's input preamplifier, mirrored about x = 0."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -9,7 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 from kit import GATPOLY, METAL1, METAL2, METAL3, METAL5  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 
 MIM, TOPVIA1, TOPMETAL1 = (36, 0), (125, 0), (126, 0)
 
@@ -217,19 +215,13 @@ def draw_caps(layout, top):
         kit.box(top, METAL3, riser - 0.2, VSS_Y, riser + 0.2, via_y)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "baira_preamp.gds"))
-    args = parser.parse_args(argv)
-
-    layout, top = kit.new_layout("baira_preamp")
+def draw(layout, top):
     draw_pair(layout, top)
     draw_outputs(top)
     draw_tail(layout, top)
     draw_loads(layout, top)
     draw_caps(layout, top)
-    kit.write(layout, top, args.out)
 
 
 if __name__ == "__main__":
-    main()
+    kit.main("baira_preamp", draw, __doc__)

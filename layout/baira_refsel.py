@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Draw baira_refsel, the VREFH selector with its break-before-make and gate drivers."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -9,7 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 from kit import GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 
 # rows (um): rails, reference bands and device rows, bottom to top
 VSS_RAIL = (0.0, 0.4)
@@ -66,16 +64,6 @@ def band(top, x1, x2, y1, y2, with_metal1=False):
         via_array(top, VIA1, x1, y1, x2, y2)
 
 
-def gate_pad(top, x, y):
-    kit.poly_contact(top, x, y)
-    kit.box(top, METAL1, x - 0.15, y - 0.16, x + 0.15, y + 0.16)
-    kit.via(top, METAL1, METAL2, x, y)
-
-
-def track(top, y, x1, x2):
-    kit.box(top, METAL2, min(x1, x2) - 0.145, y - 0.1, max(x1, x2) + 0.145, y + 0.1)
-
-
 def to_rails(top, x, nmos_top, pmos_top, nmos_strips=(0.07,), pmos_strips=(0.07,)):
     for strip in nmos_strips:
         kit.box(top, METAL1, x + strip, VSS_RAIL[1], x + strip + 0.16, nmos_top)
@@ -92,7 +80,7 @@ def inverter(layout, top, x, nmos, pmos, input_track, output_track):
 
     kit.box(top, GATPOLY, x + 0.34, NMOS_Y + wn, x + 0.47, PMOS_Y)
     kit.box(top, GATPOLY, x, input_track - 0.15, x + 0.47, input_track + 0.15)
-    gate_pad(top, x + 0.15, input_track)
+    kit.gate_pad(top, x + 0.15, input_track)
 
     right = x + 0.61 + max(ln, lp)
     kit.box(top, METAL1, x + 0.45 + ln, NMOS_Y, right, PMOS_Y + wp)
@@ -116,8 +104,8 @@ def nor(layout, top, x, wn, wp, outer_track, inner_track, output_track):
     kit.box(top, GATPOLY, x + 1.02, NMOS_Y + wn + 0.15, x + 1.15, PMOS_Y)
     kit.box(top, GATPOLY, x, outer_track - 0.15, x + 0.47, outer_track + 0.15)
     kit.box(top, GATPOLY, x + 1.02, inner_track - 0.15, x + 2.1, inner_track + 0.15)
-    gate_pad(top, x + 0.15, outer_track)
-    gate_pad(top, x + 1.95, inner_track)
+    kit.gate_pad(top, x + 0.15, outer_track)
+    kit.gate_pad(top, x + 1.95, inner_track)
 
     kit.box(top, METAL1, x + 0.58, NMOS_Y, x + 0.74, output_track + 0.145)
     kit.box(top, METAL1, x + 0.58, output_track - 0.145, x + 1.59, output_track + 0.145)
@@ -141,14 +129,14 @@ def draw_logic(layout, top):
             PMOS_Y + FINGER_PITCH * PMOS_FINGERS + 0.48)
 
     # tracks
-    track(top, COARSE_TRACK, 0.145, coarse_nor)
-    track(top, SHARED_TRACK, cb_out, cb_in)
-    track(top, SHARED_TRACK, ah_out, ah_in)
-    track(top, SHARED_TRACK, hon_out, hon_in)
-    track(top, SHARED_TRACK, pf_out, pf_in)
-    track(top, AF_TRACK, af_out, af_in)
-    track(top, GF_TRACK, gf_in, CONTACT_X)
-    track(top, PH_TRACK, ph_out, CONTACT_X)
+    kit.track(top, COARSE_TRACK, 0.145, coarse_nor)
+    kit.track(top, SHARED_TRACK, cb_out, cb_in)
+    kit.track(top, SHARED_TRACK, ah_out, ah_in)
+    kit.track(top, SHARED_TRACK, hon_out, hon_in)
+    kit.track(top, SHARED_TRACK, pf_out, pf_in)
+    kit.track(top, AF_TRACK, af_out, af_in)
+    kit.track(top, GF_TRACK, gf_in, CONTACT_X)
+    kit.track(top, PH_TRACK, ph_out, CONTACT_X)
     kit.pin(top, METAL2, "COARSE", 0, COARSE_TRACK - 0.1, 0.4, COARSE_TRACK + 0.1)
     return hon_out
 
@@ -213,12 +201,7 @@ def draw_supplies(layout, top):
     kit.pin(top, METAL1, "VDDA", 0, VDDA_RAIL[0], 1.0, VDDA_RAIL[1])
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "baira_refsel.gds"))
-    args = parser.parse_args(argv)
-
-    layout, top = kit.new_layout("baira_refsel")
+def draw(layout, top):
     draw_supplies(layout, top)
     hon_out = draw_logic(layout, top)
     ph, gf = draw_switches(layout, top)
@@ -227,8 +210,7 @@ def main(argv=None):
     kit.label(top, METAL1, "ph", *ph)
     kit.label(top, METAL1, "gf", *gf)
     kit.label(top, METAL1, "hon", hon_out, PMOS_Y - 0.3)
-    kit.write(layout, top, args.out)
 
 
 if __name__ == "__main__":
-    main()
+    kit.main("baira_refsel", draw, __doc__)

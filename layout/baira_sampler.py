@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Draw baira_sampler, the top-plate switches with their gate drivers and the n bottom-plate switches."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -9,7 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 from kit import GATPOLY, METAL1, METAL2, METAL3, NWELL  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 
 # the cell is drawn about y = 0, TOPP above and TOPN below; rails at +/- HEIGHT
 HEIGHT = 9.0
@@ -27,10 +25,6 @@ WIDTH = BN_X + 2.0
 
 # TOPP and TOPN leave on Metal3 over the middle of the pmos
 TOP_EXIT = (PMOS_X + 0.935, PMOS_X + 2.935)
-
-
-def strip(top, x, y1, y2):
-    kit.box(top, METAL1, x - 0.08, y1, x + 0.08, y2)
 
 
 def gate_contact(top, x, y):
@@ -107,8 +101,8 @@ def inverter(layout, top, x, wn, wp, lp, nmos_y):
     """Gate driver straddling the axis: nmos below, pmos above, input contacted left of the gate at y 0."""
     kit.place(top, kit.pcell(layout, "nmos", w=f"{wn}u", l="0.13u", ng="1"), x, nmos_y)
     kit.place(top, kit.pcell(layout, "pmos", w=f"{wp}u", l=f"{lp}u", ng="1"), x, 0.9)
-    strip(top, x + 0.15, -HEIGHT + RAIL, nmos_y)
-    strip(top, x + 0.15, 0.9 + wp, HEIGHT - RAIL)
+    kit.strip(top, x + 0.15, -HEIGHT + RAIL, nmos_y)
+    kit.strip(top, x + 0.15, 0.9 + wp, HEIGHT - RAIL)
     kit.box(top, METAL1, x + 0.58, nmos_y + wn - 0.05, x + 0.61 + lp, 0.95)
     kit.box(top, GATPOLY, x + 0.34, nmos_y + wn, x + 0.47, 0.9)
     kit.box(top, GATPOLY, x - 0.35, -0.15, x + 0.47, 0.15)
@@ -140,8 +134,8 @@ def draw_bottom_plate(layout, top):
     kit.box(top, NWELL, PMOS_END, 0.69, BN_X + 1.12, HEIGHT - RAIL)
 
     # VINN and BN strips run up into the pmos
-    strip(top, BN_X + 0.15, nmos_y + 4.0, 1.0)
-    strip(top, BN_X + 0.66, nmos_y + 4.0, 1.0)
+    kit.strip(top, BN_X + 0.15, nmos_y + 4.0, 1.0)
+    kit.strip(top, BN_X + 0.66, nmos_y + 4.0, 1.0)
     for k, y in ((0, -3.25), (2, -2.6), (1, -1.95)):
         kit.via(top, METAL1, METAL2, BN_X + 0.15 + PITCH * k, y, horizontal=False)
     kit.box(top, METAL2, BN_X, -3.35, WIDTH, -3.15)
@@ -178,18 +172,12 @@ def draw_rails(layout, top):
     kit.pin(top, METAL1, "VDDA", 0, HEIGHT - RAIL, 1.0, HEIGHT)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "baira_sampler.gds"))
-    args = parser.parse_args(argv)
-
-    layout, top = kit.new_layout("baira_sampler")
+def draw(layout, top):
     draw_rails(layout, top)
     draw_switches(layout, top)
     draw_drivers(layout, top)
     draw_bottom_plate(layout, top)
-    kit.write(layout, top, args.out)
 
 
 if __name__ == "__main__":
-    main()
+    kit.main("baira_sampler", draw, __doc__)

@@ -1,7 +1,9 @@
 """The kit's PCells, layers and contact and via cuts for the drawn cells of baira."""
 
+import argparse
 import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -22,6 +24,7 @@ VIA_SIZE, VIA_ENCLOSURE, VIA_END = 0.19, 0.01, 0.05
 METAL_WIDTH = {METAL1: 0.16, METAL2: 0.2, METAL3: 0.2, METAL4: 0.2, METAL5: 0.2}
 
 _LIBRARY = db.Library.library_by_name("SG13_dev")
+_BUILD = Path(__file__).resolve().parent.parent / "build" / "gds"
 
 
 def new_layout(name):
@@ -93,3 +96,33 @@ def write(layout, top, path):
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     layout.write(str(path), options)
+
+
+def strip(cell, x, y1, y2):
+    """A source or drain strip of minimum-width Metal1 centred on x."""
+    box(cell, METAL1, x - 0.08, y1, x + 0.08, y2)
+
+
+def track(cell, y, x1, x2):
+    """A Metal2 track from x1 to x2, reaching past both via pads."""
+    box(cell, METAL2, min(x1, x2) - 0.145, y - 0.1, max(x1, x2) + 0.145, y + 0.1)
+
+
+def gate_pad(cell, x, y, reach=None):
+    """Poly contact with a Metal1 pad and a via to Metal2, its poly reaching the gate at x reach."""
+    if reach is not None:
+        box(cell, GATPOLY, x, y - 0.15, reach, y + 0.15)
+    poly_contact(cell, x, y)
+    box(cell, METAL1, x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+    via(cell, METAL1, METAL2, x, y)
+
+
+def main(name, draw, description, argv=None):
+    """Draw one cell into build/gds/NAME.gds, or into --out."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=str(_BUILD / f"{name}.gds"))
+    args = parser.parse_args(argv)
+
+    layout, top = new_layout(name)
+    draw(layout, top)
+    write(layout, top, args.out)
