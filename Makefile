@@ -4,7 +4,7 @@ BUILD    := build
 VENV     := $(BUILD)/venv
 
 .PHONY: all rtl venv test convert array cells design crossings tables netlists gds picture model model-check \
-        model-bench agreement noise-goal fault-run xtrtol-comparison logic-bench flow plots clean
+        model-bench agreement noise-goal fault-run offset-split xtrtol-comparison logic-bench flow plots clean
 
 all: rtl gds
 
@@ -64,6 +64,10 @@ fault-run: venv rtl gds
 # every judged figure of the converter decks at trtol 1 and at xtrtol 7, for the run time page
 XTRTOL  := $(BUILD)/xtrtol
 COMPARE := convert_typical convert offset powerdown agreement comparator logic flow
+
+# the converter's offset with and without the switches' mismatch, on the same comparator draws
+offset-split: venv rtl gds
+	$(PYTHON) doc/offset_split.py --work $(BUILD)/offset-split --samples 8 --jobs $(JOBS)
 
 xtrtol-comparison: venv rtl gds
 	rm -rf $(XTRTOL)
