@@ -183,9 +183,11 @@ crossings: venv rtl gds
 	signoff sim $(DESIGN) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/design/crossings
 
 # generated sources, rerun by hand after a change of kit or sizing
-tables: venv
+tables: venv gds
 	$(VENV)/bin/python sizing/gmid.py
 	$(VENV)/bin/python sizing/logic_delay.py
+	signoff extract signoff/cdac.toml baira_cdac
+	$(VENV)/bin/python sizing/array_wiring.py
 	$(VENV)/bin/python sizing/switches.py
 
 # schematics of the array and of the bitswitch sizes for LVS

@@ -227,8 +227,8 @@ findings. The last three rows are repairs found in the landed work itself.
        point, preamplifier input capacitance, sampler charge difference,
        bitswitch settling with its own load)
      - signoff/preamp.toml, signoff/latch.toml, signoff/bias.toml,
-       signoff/sampler.toml (sampler_pedestal, which about 2.4 fF of
-       one-sided gate coupling fails) and signoff/bitswitch.toml
+       signoff/sampler.toml (sampler_pedestal, the difference between the
+       charges on the two top plates) and signoff/bitswitch.toml
    * - 23: at 6 s a cycle the run-time table came to 194 CPU minutes against
        170
      - minor

@@ -38,11 +38,11 @@ and each is a PSP instance that ngspice evaluates at every step, so the
 converter's CPU follows its device count. One offset run at typical without
 mismatch (``signoff sim signoff/baira.toml offset --corner typical --samples
 0``, one run on an otherwise idle machine) took 53 s on the tree of commit
-4080b65, in which the switches were single devices written with ng, 91 s with
-every switch drawn and written in fingers of 2 to 4 um, 50 s on a copy with
-each switch of those schematics merged into one device, and 63 s with the
-switches drawn in fingers of up to 8 um, as they now are (413 devices in the
-converter's extraction). In the clean-clone CI run of commit 5c2319e the
+4080b65, in which the switches were single devices written with ng, and 63 s
+with the switches drawn in fingers of up to 8 um, as they now are (413
+devices in the converter's extraction). The switches' first drawing, in
+fingers of 2 to 4 um, was never committed; the failure note on one device a
+finger records its runs. In the clean-clone CI run of commit 5c2319e the
 convert bench took 4.33, 4.08 and 4.59 s a cycle at typical, slow_cold and
 fast_hot, and the whole run 158.3 CPU minutes.
 

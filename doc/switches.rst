@@ -153,9 +153,8 @@ The sampler's bench loads each top plate with its array as one cap_cmim of
 VINP (0.2 and 0.8 V through 1 kOhm) and the N array's on BN through the
 cell's own switches, and opens the top switches from a kit buffer. Both top
 plates sit at VCM when they open, so the two input levels give the same
-pedestal. One femtofarad added from ptop to TOPP alone moved the pedestal by
-about 220 uV in a copy of the typical run, so the row fails at about 2.4 fF
-of one-sided gate coupling.
+pedestal. The row measures the difference between the charges that the two
+top switches inject, which gate coupling onto one top plate alone moves.
 
 The reference selector's bench feeds VRH and VRF through 100 Ohm, drives
 COARSE from a kit buffer and loads VREFH with the 256-unit group as one
@@ -168,9 +167,11 @@ The non-overlap cell's budget comes from the range cycle. The latch
 evaluates 41.7 ns after the rising edge at which SMP falls, and the top
 plates must have settled to 1/4 fine LSB by then. In the array's design
 testbench (``make design DECK=dac_settling CORNER=slow_cold``, which prints
-range_from_reference_ns) the range step took 13.4 ns from REF rising with
-the switches' schematics and 9.9 ns with the drawn leaves, so the budget of
-41.7 - 13.4 ns, rounded down to 28 ns, keeps the larger figure. The bench
+range_from_reference_ns) the range step takes 9.9 ns from REF rising with
+every leaf drawn. The budget was set before the switches were drawn, from
+13.4 ns that a copy of that deck measured with the switches' schematics (a
+copy not kept), as 41.7 - 13.4 ns rounded down to 28 ns, and it is kept
+because it is the tighter one. The bench
 loads the phases with every sampling, VRL and REFB gate that they drive and
 an estimate of their wires (40 fF on SIN and SINB, 25 fF on REFB, 15 fF on
 REF).
@@ -192,12 +193,9 @@ parents. The converter's own figures are on the datasheet.
 
 Without mismatch, one conversion of the mid-fine input after a PD release
 reads an offset of -0.0003, -0.0003 and -0.196 mV at typical, slow_cold and
-fast_hot (``signoff sim signoff/baira.toml offset --samples 0`` at each
-corner, every leaf extracted). The offset bench resolves one fine LSB
+fast_hot (``make design DECK=offset CORNER=...``, every leaf extracted). The offset bench resolves one fine LSB
 (0.195 mV), so the drawn sampler and comparator together stay within one
-LSB of zero, against the plan's budget of 0.5 mV for them. The same run at
-typical took 63 s of CPU, 1.2 times the 53 s of the tree in which the
-switches still ran from their schematics.
+LSB of zero, against the plan's budget of 0.5 mV for them.
 
 Offset with mismatch
 --------------------
@@ -209,45 +207,30 @@ sigma over 16 samples is 1.82 mV at typical and 2.24 mV at fast_hot, against
 the plan's budget of 1.6 mV and against 0.87 and 1.13 mV in the run of commit
 bdf0c1b, in which the switches were single devices written with ng.
 
-To find the source, the offset bench was run at typical on copies of the tree
-with the switches simulated from their schematics and the kit's mismatch
-turned off (mm_ok=0) in some of their devices. Each copy draws its own
-mismatch for the comparator, so the samples of two copies are not the same
-draws.
+Copies of the tree with the kit's mismatch turned off (mm_ok=0) in parts of
+the switches first seemed to point at the bitswitches, with sigmas from 0.87
+to 1.51 mV over 8 and 16 samples. Those copies were edited by hand and are
+not kept, because they can't be compared: the kit's agauss draws no number
+for a device whose mismatch is off, so each copy also drew different mismatch
+for the comparator, whose devices follow the switches in the netlist.
 
-=====================================================  =======  ==========  ===============
-Switch devices with mismatch                           Samples  Sigma, mV   Span, mV
-=====================================================  =======  ==========  ===============
-every switch cell                                      16       1.85        -2.93 to 3.91
-none                                                   16       0.87        -1.56 to 1.56
-the sampler only                                       8        0.86        -1.17 to 1.17
-the bitswitches only                                   8        1.51        -1.95 to 2.93
-the bitswitches' five switches, not their interlock    8        1.34        -2.54 to 1.37
-the bitswitches' interlock, not their switches         8        1.21        -1.76 to 1.56
-the bitswitches' sampling gates only                   16       1.05        -1.76 to 2.34
-the bitswitches' VREFH and VRL switches only           16       1.14        -1.76 to 2.34
-=====================================================  =======  ==========  ===============
-
-Because the kit's agauss takes no random number where the mismatch is turned
-off, every copy above also drew different mismatch for the comparator, whose
-devices follow the switches in the netlist. Two more copies put the comparator
-and the bias first in spice/baira_analog.spice, so that both drew the same
-comparator mismatch, one with the switches' mismatch on and one with it off.
-Their 8 samples at typical gave the same offsets, -0.98, 0.20 (0.00 without
-the switches' mismatch), 0.78, -0.98, -1.56, 1.37, -0.78 and -0.78 mV. In ten
-samples of the first copy (every switch mismatched, the netlist in its own
-order), the sampled input was within 1 uV of the source, the pedestal lay
-between 178 and 212 uV and the top-plate difference after the range step
-within 60 uV of its mean, while the offsets spread from -2.93 to 3.91 mV.
+``make offset-split`` (doc/offset_split.py) makes the comparison on the same
+comparator draws. It runs the offset bench at typical on two copies of the
+committed tree with the comparator and the bias placed ahead of the switches
+in spice/baira_analog.spice and the switches simulated from their
+schematics, one with the switches' mismatch on and one with it off. Its 8
+samples gave -0.98, 0.20, 0.78, -0.98, -1.56, 1.37, -0.78 and -0.78 mV with
+the switches' mismatch and the same without it, except sample 2 (0.00 mV),
+one code apart.
 
 So the switches add at most one code to the offset, and the spread is the
-comparator's. Over the nine copies (95 degrees of freedom) the pooled sigma
-is 1.26 mV at typical, within the plan's 1.6 mV, and the CI run's 16 samples
-are a high draw of the comparator's mismatch. The offset row's own samples
-are still above the budget, so the item stays in signoff/pending until the
+comparator's, in this netlist order a high draw of its mismatch against the
+0.95 mV sigma of the comparator testbench. The offset row's own samples are
+still above the plan's budget, so the item stays in signoff/pending until the
 comparator's offset is looked at in the converter, where its preamplifier
 recovers from the range cycle before the first fine decision.
 
 Design failures met while drawing the switches are in doc/failures:
-bitswitch-via-pad-notches, bitswitch-middle-groups-slow and
-converter-cpu-one-device-a-finger.
+bitswitch-via-pad-notches, nonoverlap-track-notch,
+bitswitch-middle-groups-slow, converter-cpu-one-device-a-finger,
+bitswitch-wide-bus-spacing and meas-repeated-at-batch-end.

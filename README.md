@@ -111,7 +111,7 @@ LSB is a 12-bit LSB (195.3 uV) in the error rows and an LSB of the selected
 range in the model's rows. The offset spans -2.93 to 3.91 mV at typical,
 -2.54 to 3.71 mV at slow_cold and -3.52 to 4.69 mV at fast_hot, a sigma of
 1.82 and 2.24 mV at typical and fast_hot against the plan's 1.6 mV. Paired
-runs show that the switches' mismatch adds at most one code, so the spread is
+runs (`make offset-split`) show that the switches' mismatch adds at most one code, so the spread is
 the comparator's draws (the Switches page of doc/, section Offset with
 mismatch, and signoff/pending). The total fine-range
 noise at the input is 110.5, 100.2 and 133.6 uV and the dynamic range 77.2,
@@ -151,7 +151,7 @@ comparator and sampler. The sampler covers 249 um2, the reference selector
 with zero DRC errors and an LVS match. With every leaf drawn, one conversion
 of the mid-fine input without mismatch reads -0.0003, -0.0003 and -0.196 mV
 of offset at typical, slow_cold and fast_hot, within one fine LSB of zero
-(`signoff sim signoff/baira.toml offset --samples 0`), and the model's
+(`make design DECK=offset CORNER=...`), and the model's
 sampling pedestal is 111, 59 and 229 uV (model bench, plain runs). The
 comparator's .noise estimate, preamplifier and
 latch together, is 74.5, 64.7 and 96.6 uV rms at typical, slow_cold and
@@ -263,6 +263,7 @@ The model, the logic and the flow have targets of their own:
     make agreement CORNER=typical     transistors against the model, thirteen inputs in three modes
     make noise-goal                   noise estimate at fast_hot against the 74 dB goal, the band-limit fault's check
     make fault-run FAULT=... FAULT_CELL=... FAULT_RUN=...  one planted fault in a patched copy, its cell redrawn
+    make offset-split                 the offset at typical with and without the switches' mismatch, same comparator draws
     make xtrtol-comparison            every judged converter figure at trtol 1 and at xtrtol 7, two whole spec runs
     make logic-bench                  self-checking logic bench and reset test
     make flow                         stock OpenROAD flow on the logic, slow and fast timing
