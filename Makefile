@@ -4,7 +4,7 @@ BUILD    := build
 VENV     := $(BUILD)/venv
 
 .PHONY: all rtl venv test convert array cells design crossings tables netlists gds picture model model-check \
-        model-bench agreement noise-goal fault-run offset-split xtrtol-comparison logic-bench flow plots clean
+        model-bench agreement noise-goal core core-budget fault-run offset-split xtrtol-comparison logic-bench flow plots clean
 
 all: rtl gds
 
@@ -58,7 +58,7 @@ fault-run: venv rtl gds
 	rm -rf $(FAULT_TREE) && mkdir -p $(FAULT_TREE)/build
 	git archive HEAD | tar -x -C $(FAULT_TREE)
 	cp -r $(BUILD)/gds $(BUILD)/rtl $(FAULT_TREE)/build/ && ln -s $(abspath $(VENV)) $(FAULT_TREE)/build/venv
-	cd $(FAULT_TREE) && patch -p1 < tests/faults/$(FAULT).patch && build/venv/bin/python layout/$(FAULT_CELL).py
+	cd $(FAULT_TREE) && patch -p1 < tests/faults/$(FAULT).patch && $(MAKE) core LEAF=$(FAULT_CELL) VENV=build/venv
 	cd $(FAULT_TREE) && $(FAULT_RUN)
 
 # every judged figure of the converter decks at trtol 1 and at xtrtol 7, for the run time page
@@ -92,11 +92,24 @@ $(VENV)/.installed: requirements.txt
 
 # drawn cells
 BITSWITCHES := $(foreach units,256 128 64 32 16 8 4 2 1,baira_bitswitch_u$(units))
-DRAWN := baira_cdac baira_preamp baira_latch baira_bias baira_sampler baira_nonoverlap baira_refsel \
-         $(BITSWITCHES)
+LEAVES := baira_cdac baira_preamp baira_latch baira_bias baira_sampler baira_nonoverlap baira_refsel \
+          $(BITSWITCHES)
+DRAWN := $(LEAVES) baira_analog
 GDS   := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
 gds: $(GDS)
+
+# the core holds copies of its leaves, so it is redrawn after any of them
+$(BUILD)/gds/baira_analog.gds: layout/baira_analog.py layout/kit.py $(LEAVES:%=$(BUILD)/gds/%.gds)
+	$(VENV)/bin/python layout/baira_analog.py --out $@
+
+# one leaf redrawn and then the core, whatever the files' times; a fault's build step,
+# e.g. make core LEAF=baira_bias (a bitswitch size as LEAF=baira_bitswitch_u256)
+LEAF ?=
+core:
+	$(if $(filter baira_bitswitch_%,$(LEAF)),$(VENV)/bin/python layout/baira_bitswitch.py --cell $(LEAF) \
+		--out $(BUILD)/gds/$(LEAF).gds,$(if $(LEAF),$(VENV)/bin/python layout/$(LEAF).py,))
+	$(VENV)/bin/python layout/baira_analog.py
 
 $(BUILD)/gds/baira_cdac.gds: layout/baira_cdac.py $(VENV)/.installed
 	$(VENV)/bin/python layout/baira_cdac.py --out $@
@@ -113,20 +126,23 @@ $(BUILD)/gds/%.gds: layout/%.py layout/kit.py $(VENV)/.installed
 array: venv gds
 	signoff run signoff/cdac.toml
 
-# drc, lvs, extraction and the rows of each drawn leaf, as in ci
-CELL_CONFIGS := preamp latch bias sampler nonoverlap refsel bitswitch
+# drc, lvs, extraction and the rows of each drawn leaf and of the core, as in ci
+CELL_CONFIGS := preamp latch bias sampler nonoverlap refsel bitswitch analog
 
 cells: venv gds
 	for config in $(CELL_CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
 # pictures of the drawn cells for their documents, committed
 DEVICE_LAYERS := NWell Activ GatPoly PolyRes Metal1 Metal2 Metal3 MIM
+CORE_LAYERS   := Metal2 Metal3 Metal4 Metal5 TopMetal2
 
 # the bitswitch sizes share one floorplan, so the largest stands for them
-PICTURED := $(filter-out baira_cdac $(BITSWITCHES),$(DRAWN)) baira_bitswitch_u256
+PICTURED := $(filter-out baira_cdac baira_analog $(BITSWITCHES),$(DRAWN)) baira_bitswitch_u256
 
 picture: gds
 	$(VENV)/bin/python layout/render.py $(BUILD)/gds/baira_cdac.gds doc/baira_cdac.png
+	$(VENV)/bin/python layout/render.py $(BUILD)/gds/baira_analog.gds doc/baira_analog.png --size 600 \
+		--layers "$(CORE_LAYERS)"
 	for cell in $(PICTURED); do \
 		$(VENV)/bin/python layout/render.py $(BUILD)/gds/$$cell.gds doc/$$cell.png --size 400 \
 			--layers "$(DEVICE_LAYERS)" || exit 1; done
@@ -189,6 +205,13 @@ tables: venv gds
 	signoff extract signoff/cdac.toml baira_cdac
 	$(VENV)/bin/python sizing/array_wiring.py
 	$(VENV)/bin/python sizing/switches.py
+
+# wires between the core's cells from its extraction less its leaves', for the core's page
+CORE_CELLS := baira_analog $(LEAVES)
+
+core-budget: venv gds
+	signoff extract signoff/analog.toml $(CORE_CELLS)
+	$(VENV)/bin/python sizing/core_wiring.py
 
 # schematics of the array and of the bitswitch sizes for LVS
 netlists:

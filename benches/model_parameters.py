@@ -64,8 +64,9 @@ def expand(path, root=ROOT, seen=None):
     for line in Path(path).read_text().splitlines():
         line = line.replace("$ROOT", str(root))
         match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if match and Path(match.group(1)).resolve().is_relative_to(Path(root).resolve()):
-            target = Path(match.group(1)).resolve()
+        # a relative include is read from the including file's folder, as ngspice does
+        target = (Path(path).parent / match.group(1)).resolve() if match else None
+        if target is not None and target.is_relative_to(Path(root).resolve()):
             if target not in seen:
                 seen.add(target)
                 lines += expand(target, root, seen)
@@ -81,8 +82,33 @@ def kit_path(*parts):
     return Path(root, KIT, *parts)
 
 
+def defined_cells(netlist):
+    """Names of the subcircuits that the corner's netlist defines, lower case."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise ParameterError(f"no netlist {netlist}")
+    return {match.group(1).lower() for match in re.finditer(r"^\s*\.subckt\s+(\S+)", path.read_text(),
+                                                             re.IGNORECASE | re.MULTILINE)}
+
+
+def drop_cells(lines, names):
+    """Lines without the deck's own copies of cells that the netlist defines, as the sign-off drops them."""
+    kept, dropping = [], False
+    for line in lines:
+        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if match and match.group(1).lower() in names:
+            dropping = True
+        if not dropping:
+            kept.append(line)
+        elif re.match(r"\s*\.ends\b", line, re.IGNORECASE):
+            dropping = False
+    return kept
+
+
 def write_deck(body, header, netlist, out, root=ROOT):
     title, *rest = expand(body, root)
+    # a listed parent (the core) comes flat from the netlist, so its schematic must not shadow it
+    rest = drop_cells(rest, defined_cells(netlist))
     lines = [title, f".include {header}", f".option {spice_options()}", f".include {netlist}"]
     if any("sg13g2_" in line.lower() for line in rest if not line.lstrip().startswith("*")):
         lines.append(f".include {kit_path('libs.ref', 'sg13g2_stdcell', 'spice', 'sg13g2_stdcell.spice')}")

@@ -262,6 +262,46 @@ findings. The last three rows are repairs found in the landed work itself.
        simulates the model's parameter decks at fast_hot through signoff sim
        and computes the dynamic range with the model bench's function
      - the faults check of the sign-off run
+   * - 28: listing baira_analog in place of its leaves would leave the
+       decks that instantiate a leaf (trip point, noise, comparator) on
+       schematics, and a configuration with the core alone could not find
+       the leaves' subcircuits for its LVS
+     - serious
+     - baira_analog is listed beside every leaf with its own layout, in
+       signoff/baira.toml and signoff/analog.toml. The model's deck writer
+       drops its own copy of every cell that the corner's netlist defines,
+       as the sign-off does for plain decks, so the weights deck takes the
+       core's flat extraction
+     - the core's LVS in signoff/analog.toml (373 devices, 175 nets), and
+       the model bench at typical with the core's netlist read (Analog core,
+       In the converter)
+   * - 29: the core holds copies of its leaves' GDS, so a fault that redraws
+       only its leaf would leave the clean leaf in the core
+     - serious
+     - ``make core LEAF=...`` redraws the leaf and then the core, whatever
+       the files' times, and is the build step of every leaf fault. Each was
+       run on the core before its key landed: the IBIAS-switch fault read
+       5.26 uA at fast_hot, the band-limit fault 72.41 dB, and the array's
+       unit fault failed the core's LVS
+     - the faults checks of signoff/baira.toml and signoff/analog.toml
+   * - 32: the run-time table had no room for the core
+     - serious
+     - No deck simulates the macro. The core's configuration costs a few
+       CPU minutes, and the converter on the core's extraction costs about
+       5% more a cycle than on its leaves' (Run time, Analog core)
+     - the CPU times of the clean-clone CI run in the README
+   * - 33: the TOPP minus TOPN budget of 5 fF was already broken by the
+       array alone
+     - minor
+     - The budget bounds the wires between cells, the core's extraction less
+       its leaves'
+     - the core's budget table, 0.24 fF (Analog core, Budgets)
+   * - 34: the reference selector at the row's right end would carry the
+       range cycle's charge across the macro twice
+     - minor
+     - The selector sits at the row's left end, 5 um from BP8's switch and
+       beside the VRH and VRF pins
+     - the core's floorplan and picture (Analog core, Floorplan)
    * - 35: under a layout fault only nets labelled in a cell's top cell can
        be probed, and the noise deck reads the preamplifier's tail and the
        latch's inner nodes, so the band-limit fault's check would stop on
@@ -270,3 +310,20 @@ findings. The last three rows are repairs found in the landed work itself.
      - TAIL is labelled in the drawn preamplifier, and DIFFP, DIFFN, LATP,
        LATN and LCLK in the drawn latch
      - the band-limit fault caught by the faults check
+   * - 37: SIN, SINB, REF and REFB are the core's own phases and must reach
+       the sampler across the TOPN route; BP7 lay farthest from its pin
+     - minor
+     - The phases run under the row to the comparator column and cross the
+       TOPN bus only over its Metal3 shield; the right group runs BPD, 1, 3,
+       5 and 7 towards the right corner, BP7 straight under its trunk
+     - the core's budget table (SIN to TOPN 0.062 fF, REF 0.039 fF) and
+       floorplan
+   * - 38: BN's bar lies under TOPN inside the array and the sampler's TOP
+       wiring couples to the top plates, so the coupling budgets could not
+       hold on a flat extraction
+     - minor
+     - The coupling budgets bound the wires between cells, the core's
+       extraction less its leaves', and one run of each deck was read to see
+       the netlist that it simulates
+     - the core's budget table and the deck runs listed on the Analog core
+       page

@@ -46,6 +46,28 @@ finger records its runs. In the clean-clone CI run of commit 5c2319e the
 convert bench took 4.33, 4.08 and 4.59 s a cycle at typical, slow_cold and
 fast_hot, and the whole run 158.3 CPU minutes.
 
+Analog core
+-----------
+
+The core's flat extraction holds the same devices as its leaves' and about
+the same number of capacitors (1688 against 1700 in the leaves' own
+extractions), so the converter costs about the same a cycle. convert at
+typical, run side by side with six other single-threaded runs on the 8-core
+machine, took 385 s of CPU on the core's extraction and 367 s on the leaves'
+(``signoff sim`` of signoff/baira.toml and of a copy without baira_analog in
+its lists), 5.1 and 4.8 s a cycle; the core's wires cost about 5%. One offset
+run without mismatch on the core took 65, 65 and 71 s at typical, slow_cold
+and fast_hot in the same conditions. signoff/analog.toml adds its DRC, LVS
+and extraction of the core and its leaves, the three offset runs and two
+LVS faults.
+
+The plan asked for a saving of about 25 CPU minutes on the converter runs
+before the core was added. The truncation tolerance below is that saving:
+it took the spec check from 156 to 119 CPU minutes. The offset runs' time
+before the conversion was not cut. About 0.21 us of the 1.28 us run is the
+logic's wake-up after PD release, which is the product's own behaviour, so
+only the 40 ns before the release could go, about 3% of the run.
+
 Truncation tolerance
 --------------------
 

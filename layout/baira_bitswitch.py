@@ -35,6 +35,8 @@ TOP_RAIL = (NMOS_TOP + 0.6, NMOS_TOP + 0.9)
 
 # buses on Metal3; BP runs to the top edge
 # BP is wider than 5 um, so it keeps 0.6 um from VINP (M3.f)
+# bp stops short of both edges, so abutted sizes keep the wide-metal space (M3.f) between their buses
+BP_INSET = 0.3
 BUSES = {"VRL": (7.4, 8.9), "VREFH": (9.2, 10.7), "VINP": (11.0, 12.5), "BP": (13.1, TOP_RAIL[1])}
 
 # left channel for the sampling gates, first switch origin
@@ -224,11 +226,13 @@ def draw(layout, top, size):
 
     # buses and pins
     for name, (low, high) in BUSES.items():
+        if name == "BP":
+            kit.box(top, METAL3, BP_INSET, low, width - BP_INSET, high)
+            continue
         kit.box(top, METAL3, 0, low, width, high)
-        if name != "BP":
-            kit.pin(top, METAL3, name, 0, low, 0.4, high)
-            kit.pin(top, METAL3, name, width - 0.4, low, width, high)
-    kit.pin(top, METAL3, "BP", 0, TOP_RAIL[1] - 0.4, width, TOP_RAIL[1])
+        kit.pin(top, METAL3, name, 0, low, 0.4, high)
+        kit.pin(top, METAL3, name, width - 0.4, low, width, high)
+    kit.pin(top, METAL3, "BP", BP_INSET, TOP_RAIL[1] - 0.4, width - BP_INSET, TOP_RAIL[1])
     for name, x in BOTTOM_PINS.items():
         if name.startswith("SIN"):
             vline(top, METAL4, x, 0, CHANGE_Y)

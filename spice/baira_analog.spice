@@ -1,4 +1,4 @@
-.include $ROOT/spice/baira_comparator.spice
+.include baira_comparator.spice
 
 .subckt baira_analog VINP VINN VRH VRF VRL VCM IBIAS CLK SMP TOP
 + HI9 HI8 HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0 COARSE LEN PDA DEC VDDA VSS

@@ -104,10 +104,12 @@ def test_deck_is_wrapped(tmp_path, monkeypatch):
     body.write_text("test title\n.include $ROOT/spice/part.spice\n"
                     ".include $ROOT/spice/part.spice\nX1 a 0 part\nX2 y a vdd 0 sg13g2_buf_1\n"
                     ".control\nsource $ROOT/benches/read_codes.ctl\n.endc\n.end\n")
-    mp.write_deck(body, "/h/header.spice", "/n/cells.spice", tmp_path / "deck.sp", root=root)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt other a b\nR1 a b 1k\n.ends other\n")
+    mp.write_deck(body, "/h/header.spice", cells, tmp_path / "deck.sp", root=root)
     lines = (tmp_path / "deck.sp").read_text().splitlines()
     assert lines[:4] == ["test title", ".include /h/header.spice", ".option method=gear reltol=1e-4",
-                         ".include /n/cells.spice"]
+                         f".include {cells}"]
     assert lines[4].endswith("sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     assert lines.count(".subckt part a b") == 1 and lines.count(".subckt leaf a b") == 1
     assert lines.index(".subckt leaf a b") < lines.index(".subckt part a b")
@@ -115,11 +117,47 @@ def test_deck_is_wrapped(tmp_path, monkeypatch):
     assert not any("$ROOT" in line for line in lines)
 
 
+def test_relative_include_is_read_beside_its_file(tmp_path, monkeypatch):
+    root = tmp_path / "project"
+    (root / "spice").mkdir(parents=True)
+    (root / "spice" / "part.spice").write_text(".include leaf.spice\n.subckt part a b\nX1 a b leaf\n.ends part\n")
+    (root / "spice" / "leaf.spice").write_text(".subckt leaf a b\nR1 a b 1k\n.ends leaf\n")
+    monkeypatch.chdir(tmp_path)
+    lines = mp.expand(root / "spice" / "part.spice", root)
+    assert lines[0] == ".subckt leaf a b"
+    assert not any(line.startswith(".include") for line in lines)
+
+
+def test_listed_parent_is_not_shadowed_by_its_schematic(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    root = tmp_path / "project"
+    (root / "spice").mkdir(parents=True)
+    (root / "spice" / "core.spice").write_text(".subckt core a b\n+ c\nX1 a b leaf\n.ends core\n"
+                                               ".subckt parent a b\nX1 a b leaf\n.ends parent\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".SUBCKT core a b c\nR1 a b 1k\n.ends\n.subckt leaf a b\nR1 a b 1k\n.ends\n")
+    body = tmp_path / "body.sp"
+    body.write_text("title\n.include $ROOT/spice/core.spice\nX1 a 0 1 core\n.end\n")
+    mp.write_deck(body, "h", cells, tmp_path / "deck.sp", root=root)
+    lines = (tmp_path / "deck.sp").read_text().splitlines()
+    assert ".subckt core a b" not in lines and "+ c" not in lines
+    assert lines.count(".subckt parent a b") == 1 and "X1 a 0 1 core" in lines
+
+
+def test_missing_netlist_stops_the_deck(tmp_path):
+    body = tmp_path / "body.sp"
+    body.write_text("title\nR1 a 0 1k\n.end\n")
+    with pytest.raises(mp.ParameterError):
+        mp.write_deck(body, "h", tmp_path / "none.spice", tmp_path / "deck.sp")
+
+
 def test_deck_without_kit_cells(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     body = tmp_path / "body.sp"
     body.write_text("title\n* a sg13g2_buf_1 named only in a comment\nR1 a 0 1k\n.end\n")
-    mp.write_deck(body, "h", "n", tmp_path / "deck.sp")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("")
+    mp.write_deck(body, "h", cells, tmp_path / "deck.sp")
     assert "sg13g2_stdcell" not in (tmp_path / "deck.sp").read_text()
 
 
