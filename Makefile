@@ -176,7 +176,7 @@ plots: venv rtl gds
 		doc/baira_transfer.png --workdir $(BUILD)/plots --title "model, noise off, typical parameters of $(RUN_NAME)"
 	signoff sim $(DESIGN) wake_waveform --corner typical --out $(WAKE_RUN)
 	$(VENV)/bin/python doc/plot_curves.py wake $(WAKE_RUN)/spec/wake_waveform/typical/wake.txt \
-		doc/baira_wake.png --title "wake_waveform, typical, every analog leaf extracted"
+		doc/baira_wake.png --title "wake_waveform, typical, analog core extracted"
 
 # eight inputs at typical, codes and power
 convert: venv rtl gds

@@ -45,6 +45,11 @@ RANGES = {
 
 LOG_FAULTS = re.compile(r"^\s*error|failed|not available or has zero length|no such vector"
                         r"|timestep too small|transient op started", re.IGNORECASE | re.MULTILINE)
+# the output latch holds either state at dc, and gmin stepping can stall between them; an
+# operating point that source stepping then completes has converged
+STEPPING_RECOVERED = re.compile(r"^Warning: Dynamic gmin stepping failed\n"
+                                r"(?:Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n)?"
+                                r"Note: Starting source stepping\nNote: Source stepping completed$", re.MULTILINE)
 
 
 class ParameterError(RuntimeError):
@@ -143,6 +148,7 @@ def run_deck(body, name, directory):
 # logs and records
 
 def check_log(name, text):
+    text = STEPPING_RECOVERED.sub("", text)
     fault = LOG_FAULTS.search(text)
     if fault:
         start = text.rfind("\n", 0, fault.start()) + 1

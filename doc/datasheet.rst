@@ -220,7 +220,7 @@ with the others by the convert bench, so no word needs to be discarded.
 
    PD, VALID, the cycle mean of the VDDA current, the bias node and both top
    plates around a release at 0.5 us (design deck wake_waveform of the design
-   configuration, typical, every analog leaf extracted).
+   configuration, typical, the analog core extracted).
 
 Supplies and loading
 --------------------
@@ -326,9 +326,9 @@ range. Rows marked (own) are the project's own rows for the forced ranges and
 the overlap, held to the specification's error limits. The sign-off labels
 the converter's figures "on the schematic" because the benches' kit buffers,
 which stand for the logic's drivers, have no layout, while every converter
-figure comes from the whole converter with every analog leaf extracted and
-the logic under co-simulation. Only the wires between the cells are still
-estimates in the parents. The model takes its
+figure comes from the flat extraction of the drawn analog core, every leaf
+with the wires between them, and the logic under co-simulation. The model
+takes its
 weights, pedestal, offset and noise from decks on the same circuit at the same
 corner and sample. doc/results_table.py writes the table from the spec table
 that the run leaves (spec/table.md), and ``make plots RUN=...`` draws the
@@ -359,8 +359,8 @@ Linearity
 
    DNL and INL of both ranges, in LSB of the range, from the code density of
    100,000 conversions of a sine in each range (model bench, typical, plain
-   run of the clean-clone CI run, parameters from the decks with every analog
-   leaf extracted).
+   run of the clean-clone CI run, parameters from the decks on the extracted
+   analog core).
 
 The model drives a sine of -12 to 112 mV in the fine-only mode and one of -10
 to 810 mV in the coarse-only mode, with the comparator's noise and kT/C on.
@@ -395,10 +395,19 @@ Every analog leaf is drawn, and each passes the kit's DRC with no error and
 matches its schematic in LVS. The array covers 24,961 um2 with its ring of
 dummy units, the preamplifier 1,960 um2, the latch 579 um2, the bias 58 um2,
 the sampler 249 um2, the reference selector 331 um2, the non-overlap cell
-207 um2 and each of the nine bitswitch sizes 326 um2. The wires between the
-cells are still estimates in the parents, because the core that places and
-wires the leaves is not drawn yet. The comparator page has the pictures of the
-drawn comparator and bias, and the switches page those of the switches.
+207 um2 and each of the nine bitswitch sizes 326 um2. The analog core places
+every leaf and draws the wires between them, with the two top-plate routes
+as mirror images over grounded shields. It is 334.1 x 200.6 um (0.067 mm2),
+passes DRC with no error and matches its schematic in LVS, and every
+converter figure comes from its flat extraction. The comparator page has the
+pictures of the drawn comparator and bias, the switches page those of the
+switches and the analog core page the core's floorplan.
+
+.. figure:: baira_analog.png
+
+   The analog core, Metal2 to TopMetal2: the array, the comparator column on
+   its axis at the right, the bitswitch row and the control channel under it
+   (layout/baira_analog.py, drawn by ``make picture``).
 
 .. figure:: baira_cdac.png
 

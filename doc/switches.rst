@@ -186,16 +186,19 @@ the VRL nmos, is the slower one in every size.
 In the converter
 ----------------
 
-Every converter bench, the model's parameter decks and the agreement's
-transistor run simulate every analog leaf as extracted; the logic runs by
-co-simulation, and only the wires between cells stay as estimates in the
-parents. The converter's own figures are on the datasheet.
+Every converter bench, the model's weights deck and the agreement's
+transistor run simulate the flat extraction of the analog core, which holds
+every switch as drawn and the wires between the cells; the logic runs by
+co-simulation. The converter's own figures are on the datasheet.
 
-Without mismatch, one conversion of the mid-fine input after a PD release
-reads an offset of -0.0003, -0.0003 and -0.196 mV at typical, slow_cold and
-fast_hot (``make design DECK=offset CORNER=...``, every leaf extracted). The offset bench resolves one fine LSB
+Before the core was drawn, one conversion of the mid-fine input after a PD
+release without mismatch read an offset of -0.0003, -0.0003 and -0.196 mV at
+typical, slow_cold and fast_hot with every leaf extracted and the wires
+between them as estimates (``make design DECK=offset CORNER=...`` on the tree
+of commit 6b718a0). The offset bench resolves one fine LSB
 (0.195 mV), so the drawn sampler and comparator together stay within one
-LSB of zero, against the plan's budget of 0.5 mV for them.
+LSB of zero, against the plan's budget of 0.5 mV for them. On the drawn core
+the same conversion reads -0.0003 mV at every corner (analog core page).
 
 Offset with mismatch
 --------------------

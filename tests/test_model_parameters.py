@@ -169,3 +169,26 @@ def test_spiceinit_is_kit_plus_one_thread(tmp_path, monkeypatch):
     mp.write_spiceinit(tmp_path)
     text = (tmp_path / ".spiceinit").read_text()
     assert text.startswith("osdi 'psp103.osdi'\n") and "set num_threads=1" in text
+
+
+RECOVERED = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+             "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+             "Note: Starting source stepping\nNote: Source stepping completed\n"
+             "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def test_operating_point_completed_by_source_stepping_passes():
+    mp.check_log("weights", RECOVERED + "No. of Data Rows : 1\n")
+
+
+def test_operating_point_without_any_stepping_completed_fails():
+    text = ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+            "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+            "Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(mp.ParameterError, match="failed"):
+        mp.check_log("weights", text)
+
+
+def test_other_faults_after_a_recovered_operating_point_still_fail():
+    with pytest.raises(mp.ParameterError, match="(?i)timestep too small"):
+        mp.check_log("weights", RECOVERED + "doAnalyses: TRAN:  Timestep too small\n")

@@ -228,7 +228,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under
 `$PDK_ROOT`. The Python packages (pytest, NumPy, gdstk, KLayout's module and
 matplotlib for the datasheet's curves) are installed from requirements.txt. Only a run whose last line reads SIGNOFF PASS is signed off.
 
-Convert the eight inputs at typical on the extracted array and print the codes:
+Convert the eight inputs at typical on the extracted analog core and print the codes:
 
     make convert
 
@@ -236,8 +236,8 @@ Run the tests:
 
     make test
 
-`bash .ci/run` installs the packages it needs, builds the logic and the array's
-GDS, runs the tests and the rule script, then `signoff run` on every
+`bash .ci/run` installs the packages it needs, builds the logic and the GDS of
+every drawn cell and of the analog core, runs the tests and the rule script, then `signoff run` on every
 configuration in signoff/, and prints signoff/pending, the list of rows and
 parts not met or not built yet, and its wall and CPU time.
 
@@ -253,7 +253,11 @@ testbench at the four crossings:
 weights), and `make picture` draws the PNG of every drawn cell for its page
 from the built GDS. `make cells` signs off every other drawn leaf alone
 (signoff/preamp.toml, latch.toml, bias.toml, sampler.toml, nonoverlap.toml,
-refsel.toml and bitswitch.toml), as CI does. `make netlists` rewrites the
+refsel.toml and bitswitch.toml) and then the analog core (signoff/analog.toml),
+as CI does. `make core LEAF=baira_bias` redraws one leaf and then the core,
+which holds a copy of every leaf, as the build step of a leaf's fault does, and
+`make core-budget` writes the table of the wires between the core's cells from
+its extraction less its leaves'. `make netlists` rewrites the
 generated schematics of the array and of the bitswitch sizes.
 
 The model, the logic and the flow have targets of their own:
@@ -262,7 +266,7 @@ The model, the logic and the flow have targets of their own:
     make model-bench CORNER=fast_hot  parameter decks and the model bench at one corner
     make agreement CORNER=typical     transistors against the model, thirteen inputs in three modes
     make noise-goal                   noise estimate at fast_hot against the 74 dB goal, the band-limit fault's check
-    make fault-run FAULT=... FAULT_CELL=... FAULT_RUN=...  one planted fault in a patched copy, its cell redrawn
+    make fault-run FAULT=... FAULT_CELL=... FAULT_RUN=...  one planted fault in a patched copy, its cell and the core redrawn
     make offset-split                 the offset at typical with and without the switches' mismatch, same comparator draws
     make xtrtol-comparison            every judged converter figure at trtol 1 and at xtrtol 7, two whole spec runs
     make logic-bench                  self-checking logic bench and reset test
@@ -274,12 +278,12 @@ The model, the logic and the flow have targets of their own:
 | Folder | Contents |
 |---|---|
 | spice/ | one cell a file, and the parents |
-| layout/ | the gdstk script of the array, one KLayout script a drawn cell with their shared kit module, the picture script and the rule script |
+| layout/ | the gdstk script of the array, one KLayout script a drawn cell with their shared kit module, the core's assembly script, the picture script and the rule script |
 | rtl/ | the SAR logic |
 | model/ | the real-number model around the logic, its runner and the code-density script |
 | benches/ | the ngspice decks, the bench sources, the code reader, the model's parameter runner, and the model, agreement and logic benches |
 | flow/ | the OpenROAD configuration of the logic and its run and timing script |
-| sizing/ | the gm/ID, switch and delay sweeps and their generated tables |
+| sizing/ | the gm/ID, switch and delay sweeps, the core's wiring budget and their generated tables |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | design/ | the configuration of the design decks, with the crossings |
 | tests/ | tests of the project's own measurement code, with tests/cases/ |
