@@ -122,8 +122,8 @@ core_offset input-referred offset without mismatch, one   +/-1.0 mV  -0.0003    
             PD release, mV
 ==========  ============================================  =========  =========  =========  =========
 
-The figures are from ``signoff run signoff/analog.toml`` on the committed
-tree. Each is word 256, the ideal code of the mid-fine input, so the offset
+The figures are from ``signoff run signoff/analog.toml`` in the clean-clone
+CI run of commit 96aa821. Each is word 256, the ideal code of the mid-fine input, so the offset
 lies within half a fine LSB (0.098 mV) of zero at every corner.
 
 Two planted faults run with the configuration. The sampler's TOPN exit left
@@ -138,7 +138,7 @@ sizing/core_wiring.py reads the core's flat extraction and each leaf's own,
 maps every leaf's ports onto the core's nets, and takes the wires between
 cells as the core's capacitance less the sum of its leaves' on the same pair
 of nets. It writes sizing/tables/core_wiring.csv (``make core-budget``). The
-figures below are from the extraction of the committed tree.
+figures below are from ``make core-budget`` on the tree of commit 96aa821.
 
 ==========================================  ==================  ==========  ==========  ======
 Budget                                      Worst               Wires       Limit       Result
@@ -154,8 +154,13 @@ Core area                                   334.1 x 200.6 um                243.
 
 The top-plate totals hold no device capacitance. With the devices, the
 weights deck of the model bench samples 5.62 pF on each top plate at typical
-(``signoff sim signoff/baira.toml model --corner typical``), of which about
-5.1 pF are the 512 units.
+(the plain typical run of the clean-clone CI run of commit 96aa821). The
+same deck on the leaves alone, from a copy of signoff/baira.toml without the
+core in its lists (``signoff sim`` of the model bench at typical on the tree
+that became commit 190deb6), samples 5.58 pF, so the core's wires add about 40 fF
+with the devices that they reach. About 5.1 pF of it are the 512 units. The
+sampling pedestal that the same deck measures is 54, 27 and 123 uV at
+typical, slow_cold and fast_hot on the core.
 
 The area misses the plan's width. The plan counted 70 um for the sampler and
 comparator column, but the drawn preamplifier alone is 69.5 um long with its
@@ -177,3 +182,7 @@ run of each deck at typical was read before the core's key was added: each
 converter deck's cells held the core's flat subcircuit and no schematic copy
 of it, and the model's weights deck, which the project writes itself, now
 drops its own copy of every cell that the corner's netlist defines.
+
+Design failures met while assembling the core are in doc/failures:
+core-schematic-includes, core-shield-wide-space, bitswitch-abutted-bp and
+weights-op-output-latch.

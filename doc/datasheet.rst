@@ -228,7 +228,7 @@ Supplies and loading
 The table gives the mean draw of each supply over six conversions after the
 wake-up (96.0, 104.0, 83.5, 400.8, 91.4 and 761.7 mV, automatic range) at
 typical, from the convert_typical bench on the transistors with the extracted
-cells, every analog leaf drawn, in the clean-clone CI run of commit 5c2319e. ``make convert`` runs the
+analog core, in the clean-clone CI run of commit 96aa821. ``make convert`` runs the
 same deck, which prints each supply's figure and the charges below. A negative figure is current that the pin sinks. The bias current flows
 into IBIAS from the bench's source on VDDA and is part of the VDDA figure. It
 is the bench's 5 uA reference mirrored one to one, and no deck measures it
@@ -244,24 +244,24 @@ apart from VDDA.
      - Power
    * - VDDA
      - 1.2 V
-     - 39.26 uA
-     - 47.11 uW
+     - 39.60 uA
+     - 47.52 uW
    * - VDDD
      - 1.2 V
-     - 0.56 uA
-     - 0.67 uW
+     - 0.61 uA
+     - 0.73 uW
    * - VRH
      - 1.0 V
-     - 5.28 uA
-     - 5.28 uW
+     - 5.32 uA
+     - 5.32 uW
    * - VRF
      - 0.3 V
      - -0.02 uA
      - -0.01 uW
    * - VRL
      - 0.2 V
-     - -5.22 uA
-     - -1.04 uW
+     - -5.26 uA
+     - -1.05 uW
    * - VCM
      - 0.7 V
      - -0.66 uA
@@ -273,12 +273,12 @@ apart from VDDA.
    * - Total
      - 
      - 
-     - 51.6 uW
+     - 52.1 uW
 
-The analog supply and references take 50.9 uW, the figure of the power row.
-With the logic the macro draws 51.6 uW, or 51.6 pJ a conversion at 1 MS/s.
+The analog supply and references take 51.3 uW, the figure of the power row.
+With the logic the macro draws 52.1 uW, or 52.1 pJ a conversion at 1 MS/s.
 With the dynamic range of 77.2 dB at typical, the figure of merit
-DR + 10 log10(fs/2 / P) is 177.1 dB (75.5 dB and 175.4 dB with the worst
+DR + 10 log10(fs/2 / P) is 177.0 dB (75.5 dB and 175.3 dB with the worst
 corner's dynamic range).
 
 VRH and VRL carry the charge of the coarse bit trials, so VRL must sink
@@ -294,20 +294,20 @@ VINP at once.
      - 19.6 mV (fine)
      - 761.7 mV (coarse)
    * - range cycle
-     - 0.24 pC
+     - 0.25 pC
      - -0.55 pC
    * - whole conversion
-     - 1.00 pC
-     - -0.71 pC
+     - 1.01 pC
+     - -0.72 pC
 
 A VRF line shared by N columns must take up to N times 0.55 pC on the edge
 that starts the range cycle. The range overlap tolerates the settling error
 that this leaves, up to 12.5 mV at the input.
 
-VINP samples 6.75 pF at typical (7.51 pF at slow_cold, 6.07 pF at fast_hot),
+VINP samples 6.79 pF at typical (7.64 pF at slow_cold, 6.10 pF at fast_hot),
 measured as the charge that a 10 mV step draws in the middle of the sampling
-phase (design deck input_capacitance of the design configuration, every
-analog leaf extracted, ``make design DECK=input_capacitance CORNER=...``). It
+phase (design deck input_capacitance of the design configuration, the analog
+core extracted, ``make design DECK=input_capacitance CORNER=...``). It
 is the P array and its switches, with the top plates held at VCM.
 A column driver with 1 kOhm of output resistance settles it with a time
 constant of about 7 ns, and the two sampling cycles give 167 ns.
@@ -316,7 +316,7 @@ Results
 -------
 
 Every row of the specification is met at every corner it names. The table
-comes from the clean-clone CI run of commit 5c2319e, the sign-off run of
+comes from the clean-clone CI run of commit 96aa821, the sign-off run of
 signoff/baira.toml. The corners
 are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and
 fast_hot (ff, 1.32 V, 85 C, bcs passives), and the offset and model rows add
@@ -336,21 +336,20 @@ curves below from the same run.
 
 .. include:: datasheet_results.inc
 
-The offset spans -2.93 to 3.91 mV at typical, -2.54 to 3.71 mV at slow_cold
-and -3.52 to 4.69 mV at fast_hot. The total fine-range noise at the input is
-110.5, 100.2 and 133.6 uV at the three corners, so the dynamic range is 77.2,
+The offset spans -2.34 to 1.56 mV at typical, -2.15 to 1.37 mV at slow_cold
+and -2.73 to 2.54 mV at fast_hot. The total fine-range noise at the input is
+110.9, 100.5 and 134.2 uV at the three corners, so the dynamic range is 77.2,
 78.0 and 75.5 dB. The comparator's part of it is a .noise estimate of the
 preamplifier and the latch at its evaluation point, because ngspice has no
-periodic noise analysis. The power is 50.9 uW at 1.2 V and 1 MS/s, and the
+periodic noise analysis. The power is 51.3 uW at 1.2 V and 1 MS/s, and the
 analog supply draws 0.157 uA in power-down at fast_hot.
 
 The forced ranges were converted on the transistors at the three corners,
 after the agreement's eight automatic inputs and a mid-fine reference. The
-fine-only words of 89.94 and 98.93 mV lie within 1 code of the ideal code and
-the coarse-only words of 10.16 and 700.78 mV within 2 codes of it after the
-reference's error is removed. The model gave the same thirteen words at
-slow_cold and fast_hot. At typical three of its fine words (the mid-fine
-reference twice and 98.93 mV fine only) lay one code below the transistors'.
+fine-only words of 89.94 and 98.93 mV lie on the ideal code and the
+coarse-only words of 10.16 and 700.78 mV within 1 code of it after the
+reference's error is removed. The model gave the same thirteen words as the
+transistors at every corner.
 
 Linearity
 ---------
@@ -366,7 +365,7 @@ The model drives a sine of -12 to 112 mV in the fine-only mode and one of -10
 to 810 mV in the coarse-only mode, with the comparator's noise and kT/C on.
 Codes 1 to 510 of each range are judged, while codes 0 and 511 collect the
 overdrive. Over the plain runs and 8 mismatch samples at each corner the DNL
-lies within -0.33 to +0.28 LSB and the INL within -0.27 to +0.30 LSB, and no
+lies within -0.29 to +0.28 LSB and the INL within -0.30 to +0.35 LSB, and no
 code is missing. The spread is set by counting about 100 hits a code, because
 the array's own DNL is about 0.1 LSB at its largest.
 
@@ -384,7 +383,7 @@ ones above the decision. The range decision and the fine search share the
 comparator, the top plates and VRF, so the sampling pedestal and the
 comparator's offset move the decision and the codes together. With the
 model's noise off, every sample of every corner kept the fine words of the
-overlap within 1 code and the coarse words within 6 codes of the ideal after
+overlap within 1 code and the coarse words within 5 codes of the ideal after
 the mid-fine error is removed, and every fine-only word from 448 to 510
 appeared (the overlap rows of the table).
 

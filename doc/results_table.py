@@ -9,13 +9,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = {
-    "convert_typical": "transistors, extracted array, comparator and bias",
-    "convert": "transistors, extracted array, comparator and bias",
-    "offset": "transistors, extracted array, comparator and bias",
-    "powerdown": "transistors, extracted array, comparator and bias",
+    "convert_typical": "transistors, extracted analog core",
+    "convert": "transistors, extracted analog core",
+    "offset": "transistors, extracted analog core",
+    "powerdown": "transistors, extracted analog core",
     "comparator": "transistors, comparator and bias alone, extracted",
-    "model": "model, parameters from the extracted array, comparator and bias",
-    "agreement": "model and transistors, extracted array, comparator and bias",
+    "model": "model, parameters from the extracted analog core",
+    "agreement": "model and transistors, extracted analog core",
     "logic": "logic, Icarus",
     "flow": "routed logic, OpenROAD",
 }

@@ -59,7 +59,16 @@ its lists), 5.1 and 4.8 s a cycle; the core's wires cost about 5%. One offset
 run without mismatch on the core took 65, 65 and 71 s at typical, slow_cold
 and fast_hot in the same conditions. signoff/analog.toml adds its DRC, LVS
 and extraction of the core and its leaves, the three offset runs and two
-LVS faults.
+LVS faults. Four offset samples at typical, run side by side on the core and
+on the leaves, took 275 and 252 s together, 9% more on the core.
+
+In the clean-clone CI run of commit 96aa821 the convert bench took 4.28, 4.01
+and 4.26 s a cycle at typical, slow_cold and fast_hot, inside the plan's
+4.8 s, and the whole run 173.6 CPU minutes, of which signoff/analog.toml took
+about 6. The run of commit 190deb6 before it, with the same circuits, took
+181.9 CPU minutes; its offset runs alone took 57.8 CPU minutes against 49.0,
+which is the machine's speed, so the total lies within a few percent of the
+plan's 180 and has no margin for more converter runs.
 
 The plan asked for a saving of about 25 CPU minutes on the converter runs
 before the core was added. The truncation tolerance below is that saving:

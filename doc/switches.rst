@@ -233,6 +233,13 @@ still above the plan's budget, so the item stays in signoff/pending until the
 comparator's offset is looked at in the converter, where its preamplifier
 recovers from the range cycle before the first fine decision.
 
+On the drawn core the extraction lists the devices in another order, so the
+offset row draws new mismatch for every device. In the clean-clone CI run of
+commit 96aa821 its samples span -2.34 to 1.56 mV at typical, -2.15 to 1.37 mV
+at slow_cold and -2.73 to 2.54 mV at fast_hot, a sigma of 0.96, 0.84 and
+1.19 mV. Two sets of 16 draws a corner, one above the plan's 1.6 mV and one
+below it, do not settle the sigma, so the item stays open.
+
 Design failures met while drawing the switches are in doc/failures:
 bitswitch-via-pad-notches, nonoverlap-track-notch,
 bitswitch-middle-groups-slow, converter-cpu-one-device-a-finger,

@@ -42,22 +42,24 @@ range alone (01) or the coarse range alone (10).
 | baira_preamp, baira_latch | NMOS-pair preamplifier with band-limiting load, StrongARM latch with SR hold, drawn by layout/baira_preamp.py and layout/baira_latch.py with common-centroid pairs and mirrored nodes |
 | baira_bias | diode input on IBIAS, gated by PDA, drawn by layout/baira_bias.py |
 | baira_sar | SystemVerilog sequencing, range flag and mode, word assembly, power-down |
-| baira_comparator, baira_analog, baira_digital, baira_adc | parents |
+| baira_analog | the analog core: every analog leaf placed as drawn and the wires between them, drawn by layout/baira_analog.py with the TOPP and TOPN routes mirrored over grounded shields |
+| baira_comparator, baira_digital, baira_adc | parents |
 
 A fine result is the word {000, B} and a coarse result {B, 100}.
 
 ## Results
 
-Figures from one `.ci/run` on a clean clone of commit 5c2319e. Every row of the
+Figures from one `.ci/run` on a clean clone of commit 96aa821. Every row of the
 specification is met at every corner it names, and every configuration ended
-SIGNOFF PASS: signoff/baira.toml, signoff/cdac.toml and the drawn cells'
-signoff/preamp.toml, latch.toml, bias.toml, sampler.toml, nonoverlap.toml,
-refsel.toml and bitswitch.toml. Every converter figure comes from the whole
-converter with every analog leaf extracted: the array, the preamplifier, the
-latch, the bias, the sampler, the reference selector, the non-overlap cell and
-the nine bitswitch sizes are built from their layout scripts and extracted by
-the sign-off. Only the wires between the cells are still estimates in the
-parents, and the logic runs by co-simulation. The sign-off's own table labels
+SIGNOFF PASS: signoff/baira.toml, the analog core's signoff/analog.toml,
+signoff/cdac.toml and the drawn cells' signoff/preamp.toml, latch.toml,
+bias.toml, sampler.toml, nonoverlap.toml, refsel.toml and bitswitch.toml.
+Every converter figure comes from the flat extraction of the drawn analog
+core: layout/baira_analog.py places the array, the preamplifier, the latch,
+the bias, the sampler, the reference selector, the non-overlap cell and the
+nine bitswitch sizes as built from their layout scripts and draws the wires
+between them, and the sign-off extracts the whole. The logic runs by
+co-simulation. The sign-off's own table labels
 the converter's figures as schematic, because the benches' kit buffers, which
 stand for the logic's drivers, are simulated from their SPICE netlists with no
 layout. The comparator figure comes from the drawn comparator and bias alone,
@@ -68,36 +70,36 @@ specification's error limits.
 
 | Row | Limit | Worst figure | Corner | Margin | Run |
 |---|---|---|---|---|---|
-| typical_fine_error | 2 LSB | 1 LSB | typical | 1 LSB | convert_typical, extracted cells |
-| typical_coarse_error | 12 LSB | 1 LSB | typical | 11 LSB | convert_typical, extracted cells |
-| power | 200 uW | 50.9 uW | typical | 149.1 uW | convert_typical, extracted cells |
-| wake_conversion | 2 us | 1.211 us | slow_cold | 0.789 us | convert, three corners, extracted cells |
-| fine_error | 2 LSB | 1 LSB | typical | 1 LSB | convert, three corners, extracted cells |
-| coarse_error | 12 LSB | 2 LSB | fast_hot | 10 LSB | convert, three corners, extracted cells |
-| offset | +/-8 mV | 4.69 mV | fast_hot, sample 10 | 3.31 mV | offset, 16 samples at each corner, extracted cells |
-| powerdown_current | 2 uA | 0.157 uA | fast_hot | 1.84 uA | powerdown, extracted cells |
+| typical_fine_error | 2 LSB | 0 LSB | typical | 2 LSB | convert_typical, extracted core |
+| typical_coarse_error | 12 LSB | 1 LSB | typical | 11 LSB | convert_typical, extracted core |
+| power | 200 uW | 51.3 uW | typical | 148.7 uW | convert_typical, extracted core |
+| wake_conversion | 2 us | 1.211 us | slow_cold | 0.789 us | convert, three corners, extracted core |
+| fine_error | 2 LSB | 0 LSB | every corner | 2 LSB | convert, three corners, extracted core |
+| coarse_error | 12 LSB | 1 LSB | every corner | 11 LSB | convert, three corners, extracted core |
+| offset | +/-8 mV | -2.73 mV | fast_hot, sample 10 | 5.27 mV | offset, 16 samples at each corner, extracted core |
+| powerdown_current | 2 uA | 0.157 uA | fast_hot | 1.84 uA | powerdown, extracted core |
 | comparator_offset_sigma (stretch) | 2 mV | 0.95 mV sigma | typical | 1.05 mV | comparator, 16 samples, drawn comparator and bias, extracted |
-| dnl | +/-0.9 LSB | -0.329 LSB | typical, sample 3 | 0.571 LSB | model, plain and 8 samples at each corner |
+| dnl | +/-0.9 LSB | -0.285 LSB | typical, sample 4 | 0.615 LSB | model, plain and 8 samples at each corner |
 | missing_codes | 0 | 0 | every run | 0 | model, plain and 8 samples at each corner |
-| inl | +/-1.5 LSB | 0.296 LSB | fast_hot, sample 2 | 1.204 LSB | model, plain and 8 samples at each corner |
-| dynamic_range | 70 dB | 75.54 dB | fast_hot | 5.54 dB | model, plain at each corner |
-| fine_noise | 253 uV | 133.6 uV | fast_hot | 119.4 uV | model, plain at each corner |
-| dynamic_range_stretch (stretch) | 74 dB | 75.54 dB | fast_hot | 1.54 dB | model, plain at each corner |
-| model_agreement | 1 LSB | 1 LSB | typical | 0 LSB | agreement, three corners, transistors with the extracted cells against the model |
+| inl | +/-1.5 LSB | 0.347 LSB | fast_hot, sample 1 | 1.153 LSB | model, plain and 8 samples at each corner |
+| dynamic_range | 70 dB | 75.51 dB | fast_hot | 5.51 dB | model, plain at each corner |
+| fine_noise | 253 uV | 134.2 uV | fast_hot | 118.8 uV | model, plain at each corner |
+| dynamic_range_stretch (stretch) | 74 dB | 75.51 dB | fast_hot | 1.51 dB | model, plain at each corner |
+| model_agreement | 1 LSB | 0 LSB | every corner | 1 LSB | agreement, three corners, transistors with the extracted core against the model |
 | logic_bench | 0 | 0 failures of 7321 checks | no corner | 0 | logic, model with the ideal parameter set, Icarus |
 | logic_reset | 0 | 0 unknown outputs | no corner | 0 | logic, reset test in Icarus |
 | logic_setup_slack | 0 ns | 6.282 ns | slow Liberty | 6.282 ns | flow, routed, 5% derate |
 | logic_hold_slack | 0 ns | 0.080 ns | fast Liberty | 0.080 ns | flow, routed, 5% derate |
 | logic_route_violations | 0 | 0 | | 0 | flow, routed |
 | logic_derate | 5% | 5.0% | | 0 | flow, measured on the arrival at data[0] |
-| forced_fine_error (own) | 2 LSB | 1 LSB | typical | 1 LSB | agreement, three corners, extracted cells |
-| forced_coarse_error (own) | 12 LSB | 2 LSB | fast_hot | 10 LSB | agreement, three corners, extracted cells |
+| forced_fine_error (own) | 2 LSB | 0 LSB | every corner | 2 LSB | agreement, three corners, extracted core |
+| forced_coarse_error (own) | 12 LSB | 1 LSB | every corner | 11 LSB | agreement, three corners, extracted core |
 | overlap_fine_error (own) | 2 LSB | 1 LSB | every run | 1 LSB | model, noise off, plain and 8 samples at each corner |
 | overlap_fine_missing (own) | 0 | 0 | every run | 0 | model, noise off, plain and 8 samples at each corner |
-| overlap_coarse_error (own) | 12 LSB | 6 LSB | typical, sample 3 | 6 LSB | model, noise off, plain and 8 samples at each corner |
+| overlap_coarse_error (own) | 12 LSB | 5 LSB | typical, sample 1 | 7 LSB | model, noise off, plain and 8 samples at each corner |
 | overlap_auto_fine_error (own) | 2 LSB | 1 LSB | every run | 1 LSB | model, noise off, plain and 8 samples at each corner |
-| overlap_auto_coarse_error (own) | 12 LSB | 6 LSB | typical, sample 3 | 6 LSB | model, noise off, plain and 8 samples at each corner |
-| goal on spec.dynamic_range (own) | 74 dB | 75.54 dB | fast_hot | 1.54 dB | the dynamic_range row's worst corner |
+| overlap_auto_coarse_error (own) | 12 LSB | 5 LSB | typical, sample 1 | 7 LSB | model, noise off, plain and 8 samples at each corner |
+| goal on spec.dynamic_range (own) | 74 dB | 75.51 dB | fast_hot | 1.51 dB | the dynamic_range row's worst corner |
 | weight_error (signoff/cdac.toml) | 0.1 unit | 0.050 unit | fast_hot | 0.050 unit | cdac_weights, three corners, extracted array |
 | input_capacitance (signoff/preamp.toml) | 280 fF | 239.4 fF | slow_cold | 40.6 fF | preamp_input, both sides, three corners, extracted preamplifier |
 | latch_trip (signoff/latch.toml) | +/-3 mV | -0.146 mV | fast_hot | 2.85 mV | latch_trip, three corners, extracted latch |
@@ -106,20 +108,20 @@ specification's error limits.
 | refsel_settling (signoff/refsel.toml) | 35 ns | 9.26 ns | slow_cold | 25.7 ns | refsel_settle, three corners, extracted reference selector |
 | nonoverlap_delay (signoff/nonoverlap.toml) | 28 ns | 3.65 ns | slow_cold | 24.3 ns | nonoverlap_delay, three corners, extracted non-overlap cell |
 | settle_u256 to settle_u1 (signoff/bitswitch.toml) | 35 ns | 27.78 ns (u256) | slow_cold | 7.2 ns | bitswitch_settle, each size with its group's load, three corners, extracted bitswitches |
+| core_offset (signoff/analog.toml) | +/-1.0 mV | -0.0003 mV | every corner | 1.0 mV | offset without mismatch, three corners, extracted core |
 
 LSB is a 12-bit LSB (195.3 uV) in the error rows and an LSB of the selected
-range in the model's rows. The offset spans -2.93 to 3.91 mV at typical,
--2.54 to 3.71 mV at slow_cold and -3.52 to 4.69 mV at fast_hot, a sigma of
-1.82 and 2.24 mV at typical and fast_hot against the plan's 1.6 mV. Paired
-runs (`make offset-split`) show that the switches' mismatch adds at most one code, so the spread is
-the comparator's draws (the Switches page of doc/, section Offset with
-mismatch, and signoff/pending). The total fine-range
-noise at the input is 110.5, 100.2 and 133.6 uV and the dynamic range 77.2,
+range in the model's rows. The offset spans -2.34 to 1.56 mV at typical,
+-2.15 to 1.37 mV at slow_cold and -2.73 to 2.54 mV at fast_hot, a sigma of
+0.96, 0.84 and 1.19 mV against the plan's 1.6 mV. The core's extraction
+lists the devices in another order than the leaves' did, so every mismatch
+sample is a new draw; on the leaves the same bench gave a sigma of 1.82 and
+2.24 mV at typical and fast_hot (commit 5c2319e). Both are estimates from 16
+samples a corner, so the sigma budget stays open in signoff/pending. The total fine-range
+noise at the input is 110.9, 100.5 and 134.2 uV and the dynamic range 77.2,
 78.0 and 75.5 dB at typical, slow_cold and fast_hot. The model agrees with the
-transistors word for word at slow_cold and fast_hot over all thirteen
-agreement inputs, the forced ranges included; at typical three fine words of
-the model lie one code below the transistors' (50.098 mV twice and 98.93 mV
-fine only), within the row's 1 LSB. The overlap errors of an ideal converter are
+transistors word for word at every corner over all thirteen agreement inputs,
+the forced ranges included. The overlap errors of an ideal converter are
 up to 1 code for fine words and up to 5 for coarse words, because a coarse
 word 8B + 4 lies -3 to +4 codes from the ideal 12-bit code and the mid-fine
 reference adds its own quantization.
@@ -128,10 +130,11 @@ Planted faults, each run by the same sign-off:
 
 | Fault | Aimed at | Result |
 |---|---|---|
-| IBIAS series switch left out of baira_bias, in its layout script and schematic, with a rebuild | powerdown_current | caught, 5.26 uA at fast_hot on the drawn bias |
-| one BP8 unit on the BP7 track in the layout | LVS of baira_cdac | caught |
+| IBIAS series switch left out of baira_bias, in its layout script and schematic, with a rebuild of the bias and the core | powerdown_current | caught, 5.26 uA at fast_hot on the extracted core |
+| one BP8 unit on the BP7 track in the layout | LVS of baira_cdac, and LVS of the core after `make core LEAF=baira_cdac` | caught in both |
+| the sampler's TOPN exit left out of the core's script | LVS of baira_analog | caught |
 | coarse words padded with 000 in the logic | logic_bench | caught, 159 failures |
-| band-limit capacitors left out of baira_preamp, in its layout script and schematic, with a rebuild | its own check, the noise estimate at fast_hot against the 74 dB goal (`make noise-goal`) | caught: "dynamic range below the 74 dB goal" (72.54 dB on the drawn cells, 75.56 dB clean, `make fault-run`) |
+| band-limit capacitors left out of baira_preamp, in its layout script and schematic, with a rebuild of the preamplifier and the core | its own check, the noise estimate at fast_hot against the 74 dB goal (`make noise-goal`) | caught: "dynamic range below the 74 dB goal" (72.41 dB, 75.51 dB clean) |
 
 The array passes the kit's DRC with no error and matches its schematic in LVS.
 It covers 24,961 um2. On the extracted array each top plate's capacitance to
@@ -148,11 +151,17 @@ without mismatch is 0.008, 0.008 and 0.065 mV at the converter input at
 typical, slow_cold and fast_hot, against the plan's 0.5 mV for the drawn
 comparator and sampler. The sampler covers 249 um2, the reference selector
 331 um2, the non-overlap cell 207 um2 and each bitswitch size 326 um2, each
-with zero DRC errors and an LVS match. With every leaf drawn, one conversion
-of the mid-fine input without mismatch reads -0.0003, -0.0003 and -0.196 mV
-of offset at typical, slow_cold and fast_hot, within one fine LSB of zero
-(`make design DECK=offset CORNER=...`), and the model's
-sampling pedestal is 111, 59 and 229 uV (model bench, plain runs). The
+with zero DRC errors and an LVS match. The analog core places every leaf and
+draws the wires between them: 334.1 x 200.6 um (0.067 mm2), zero DRC errors,
+an LVS match of 373 devices and 175 nets, and layout/rules.py clean. Its
+wires add 12.5 fF to TOPP and 12.3 fF to TOPN, couple no digital net to a top
+plate by more than 0.062 fF (SIN to TOPN) and no P bottom plate by more than
+0.074 fF, and differ between TOPP and TOPN by 0.24 fF (`make core-budget`).
+Its width misses the plan's share of the macro area and stands in
+signoff/pending. On the core, one conversion of the mid-fine input without
+mismatch reads -0.0003 mV of offset at every corner (signoff/analog.toml),
+and the model's sampling pedestal is 54, 27 and 123 uV (model bench, plain
+runs), against 111, 59 and 229 uV on the leaves with estimated wires. The
 comparator's .noise estimate, preamplifier and
 latch together, is 74.5, 64.7 and 96.6 uV rms at typical, slow_cold and
 fast_hot against the 120 uV budget (the model bench's noise deck, extracted
@@ -171,54 +180,52 @@ or start-up row applies. The wake-up is shown by wake_conversion.
 ## Run times
 
 CPU time of one ngspice run, one thread, from the clean-clone CI run of commit
-5c2319e, in which up to eight runs shared the 8-core machine. The runs are
+96aa821, in which up to eight runs shared the 8-core machine. The runs are
 timed from their folders' file times (from the deck or command's start to its
 last log), which stand for their CPU time because each single-threaded run had
-a core of its own. Every analog leaf is extracted in these runs. The five
-converter decks run with `set xtrtol=7`, which gives ngspice back its default
-truncation tolerance that the XSPICE devices of the co-simulation cut to 1.
-Every judged figure was compared under both settings, and one offset sample
-moved by one code (the Run time page of doc/, section Truncation tolerance).
+a core of its own. Every converter deck simulates the flat extraction of the
+analog core. The five converter decks run with `set xtrtol=7`, which gives
+ngspice back its default truncation tolerance that the XSPICE devices of the
+co-simulation cut to 1. Every judged figure was compared under both settings,
+and one offset sample moved by one code (the Run time page of doc/, section
+Truncation tolerance).
 
 | Bench | Simulated | CPU time |
 |---|---|---|
-| convert_typical, typical | 8.3 us, 100 clock cycles | 421 s (4.2 s a cycle) |
-| convert, three corners | 6.3 us, 76 cycles | 310 to 349 s (4.1 to 4.6 s a cycle), 16.5 CPU minutes |
-| offset, one sample | 1.28 us | 46 to 74 s, 47.2 CPU minutes for the 48 |
-| comparator, one sample | drawn comparator and bias alone | 23 to 32 s, 7.2 CPU minutes for the 16 |
-| powerdown, fast_hot | 1 us | 44 s |
-| model, one run | weights, comparator and noise decks, two forced sines of 100,000 conversions, the overlap record | 68 to 83 s, 34.6 CPU minutes for the 27 runs |
-| agreement, one corner | parameter decks and the thirteen-input converter run (13.3 us, 160 cycles) | 638 to 694 s, 33.6 CPU minutes for the three corners |
+| convert_typical, typical | 8.3 us, 100 clock cycles | 410 s (4.1 s a cycle) |
+| convert, three corners | 6.3 us, 76 cycles | 325, 305 and 324 s at typical, slow_cold and fast_hot (4.28, 4.01 and 4.26 s a cycle), 15.9 CPU minutes |
+| offset, one sample | 1.28 us | 49 to 76 s, 49.0 CPU minutes for the 48 |
+| comparator, one sample | drawn comparator and bias alone | 25 to 36 s, 7.7 CPU minutes for the 16 |
+| powerdown, fast_hot | 1 us | 45 s |
+| model, one run | weights, comparator and noise decks, two forced sines of 100,000 conversions, the overlap record | 74 to 89 s, 36.6 CPU minutes for the 27 runs |
+| agreement, one corner | parameter decks and the thirteen-input converter run (13.3 us, 160 cycles) | 739 to 817 s, 39.3 CPU minutes for the three corners |
 | logic | logic bench and reset test in Icarus | under 1 s |
-| flow | ORFS flow and slow and fast timing | 141 s |
-| faults of signoff/baira.toml | the logic fault, the bias fault's powerdown rerun, the band-limit fault's check on a clean and a patched copy | 129 s of wall time |
-| signoff/cdac.toml, preamp.toml, latch.toml and bias.toml | DRC, LVS, extraction and each cell's row, the array's layout fault | 13, 9, 35 and 10 s of wall time |
-| signoff/sampler.toml, nonoverlap.toml, refsel.toml and bitswitch.toml | DRC, LVS, extraction and each cell's row (nine sizes in bitswitch.toml) | 11, 10, 14 and 34 s of wall time |
+| flow | ORFS flow and slow and fast timing | 144 s |
+| faults of signoff/baira.toml | the logic fault, the bias fault's powerdown rerun on the rebuilt core, the band-limit fault's check on a clean and a patched copy | 164 s of wall time |
+| signoff/analog.toml | DRC, LVS and extraction of the core and its 16 leaves, the core's offset at three corners (57 to 63 s each), two LVS faults | about 90 s of wall time for its checks |
+| signoff/cdac.toml and the seven cell configurations | DRC, LVS, extraction and each cell's row, the array's layout fault | under a minute of wall time each |
 
-Per corner the convert runs took 329, 310 and 349 s at typical, slow_cold and
-fast_hot (4.33, 4.08 and 4.59 s a cycle), against 284, 284 and 294 s in the
-CI run of commit bdf0c1b, in which the switches still ran from their
-schematics. One offset run at typical, alone on the machine, took 63 s with
-every leaf extracted and 53 s on that earlier tree. The switches were first
-drawn in fingers of 2 to 4 um, and the same run then took 91 s, because every
-finger is one extracted device; they are now drawn in fingers of up to 8 um
-(failure note converter-cpu-one-device-a-finger). At 4.1 to 4.6 s a clock
-cycle the converter stays inside the plan's 4.8 s. The transistor benches
-(offset, convert, convert_typical, comparator and powerdown) took 78.6 CPU
-minutes against the plan's line of 70 for them, the model bench 34.6 against
-30 and the agreement 33.6 against 30, while the whole run stays inside the
-plan's total. The model bench and the comparator hold no XSPICE device, so the
-tolerance does not reach them.
+The whole `.ci/run` on a clean clone of commit 96aa821 took 2074 s of wall
+time on 8 cores and 173.6 CPU minutes (171.8 user and 1.8 system), against the
+plan's 180, which is about 87 minutes of wall time on 2 cores. The run before
+it, on commit 190deb6 with the same circuits, took 2119 s and 181.9 CPU
+minutes (180.0 user and 1.8 system), although two of its model runs stopped
+early on the operating point that the next commit mended (failure note
+weights-op-output-latch). Its offset runs took 57.8 CPU minutes and its
+agreement 36.6, against 49.0 and 39.3 here, so the machine's speed alone
+moves the total by about 5%, and the run stays near the
+plan's 180 with little to spare.
 
-The whole `.ci/run` on a clean clone of commit 5c2319e took 1804 s of wall
-time on 8 cores and 158.3 CPU minutes (156.7 user and 1.6 system), against the
-plan's 180, which is about 80 minutes of wall time on 2 cores. A second
-`.ci/run` on a clean clone of commit 7ac5136, which changes only documents and
-the pending list, gave the same figures and verdicts in 1930 s and
-174.3 CPU minutes (172.5 user and 1.8 system). Its model bench took
-48.7 CPU minutes against 34.6, with the same figures, so the machine's speed
-alone moves the total by about a tenth, and the run stays within the plan's
-180 with little to spare.
+The core costs more than its leaves did. Four offset samples at typical, run
+side by side on the core and on the leaves with estimated wires, took 275 and
+252 s together, 9% more on the core; the convert bench took 15.9 CPU minutes
+here against 16.5 in the CI run of commit 5c2319e, on the leaves, and the
+offset runs 49.0 against 47.2. The plan's saving of about 25 CPU minutes on
+the converter runs is the truncation tolerance, taken before the core (the
+Run time page of doc/, sections Analog core and Truncation tolerance). The
+transistor benches (offset, convert, convert_typical, comparator and
+powerdown) took 80.2 CPU minutes against the plan's line of 70 for them, the
+model bench 36.6 against 30 and the agreement 39.3 against 30.
 
 ## Use
 
