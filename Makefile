@@ -4,7 +4,7 @@ BUILD    := build
 VENV     := $(BUILD)/venv
 
 .PHONY: all rtl venv test convert array cells design crossings tables netlists gds picture model model-check \
-        model-bench agreement noise-goal core core-budget fault-run offset-split xtrtol-comparison logic-bench flow plots clean
+        model-bench agreement noise-goal core core-budget leaves-compare fault-run offset-split xtrtol-comparison logic-bench flow plots clean
 
 all: rtl gds
 
@@ -99,28 +99,31 @@ GDS   := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
 gds: $(GDS)
 
+# the command that draws one cell into its GDS; the bitswitch sizes share one script
+draw = $(VENV)/bin/python $(if $(filter baira_bitswitch_%,$(1)),layout/baira_bitswitch.py --cell $(1),layout/$(1).py) \
+	--out $(BUILD)/gds/$(1).gds
+
 # the core holds copies of its leaves, so it is redrawn after any of them
 $(BUILD)/gds/baira_analog.gds: layout/baira_analog.py layout/kit.py $(LEAVES:%=$(BUILD)/gds/%.gds)
-	$(VENV)/bin/python layout/baira_analog.py --out $@
+	$(call draw,baira_analog)
 
 # one leaf redrawn and then the core, whatever the files' times; a fault's build step,
 # e.g. make core LEAF=baira_bias (a bitswitch size as LEAF=baira_bitswitch_u256)
 LEAF ?=
 core:
-	$(if $(filter baira_bitswitch_%,$(LEAF)),$(VENV)/bin/python layout/baira_bitswitch.py --cell $(LEAF) \
-		--out $(BUILD)/gds/$(LEAF).gds,$(if $(LEAF),$(VENV)/bin/python layout/$(LEAF).py,))
-	$(VENV)/bin/python layout/baira_analog.py
+	$(if $(LEAF),$(call draw,$(LEAF)))
+	$(call draw,baira_analog)
 
 $(BUILD)/gds/baira_cdac.gds: layout/baira_cdac.py $(VENV)/.installed
-	$(VENV)/bin/python layout/baira_cdac.py --out $@
+	$(call draw,baira_cdac)
 
 $(BUILD)/gds/baira_bitswitch_%.gds: layout/baira_bitswitch.py layout/kit.py spice/bitswitch_netlist.py \
 		sizing/tables/bitswitch_groups.csv \
 		$(VENV)/.installed
-	$(VENV)/bin/python layout/baira_bitswitch.py --cell baira_bitswitch_$* --out $@
+	$(call draw,baira_bitswitch_$*)
 
 $(BUILD)/gds/%.gds: layout/%.py layout/kit.py $(VENV)/.installed
-	$(VENV)/bin/python $< --out $@
+	$(call draw,$*)
 
 # drc, lvs and the extracted weights of the array, as in ci
 array: venv gds
@@ -212,6 +215,21 @@ CORE_CELLS := baira_analog $(LEAVES)
 core-budget: venv gds
 	signoff extract signoff/analog.toml $(CORE_CELLS)
 	$(VENV)/bin/python sizing/core_wiring.py
+
+# one bench on the core's extraction and, side by side, on its leaves with the wires
+# between them left out (a copy of the configuration without the core), e.g.
+# make leaves-compare BENCH=offset CORNER=typical SAMPLES=4
+BENCH   ?= offset
+COMPARE := $(BUILD)/leaves-compare
+
+leaves-compare: venv rtl gds
+	rm -rf $(COMPARE) && mkdir -p $(COMPARE)
+	sed 's/"baira_analog", //' signoff/baira.toml > $(COMPARE)/leaves.toml
+	signoff sim signoff/baira.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) -j 4 \
+		--out $(COMPARE)/core > $(COMPARE)/core.log & \
+	signoff sim $(COMPARE)/leaves.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) -j 4 \
+		--out $(COMPARE)/leaves > $(COMPARE)/leaves.log; wait
+	tail -n 3 $(COMPARE)/core.log $(COMPARE)/leaves.log
 
 # schematics of the array and of the bitswitch sizes for LVS
 netlists:

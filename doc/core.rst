@@ -156,8 +156,8 @@ The top-plate totals hold no device capacitance. With the devices, the
 weights deck of the model bench samples 5.62 pF on each top plate at typical
 (the plain typical run of the clean-clone CI run of commit 96aa821). The
 same deck on the leaves alone, from a copy of signoff/baira.toml without the
-core in its lists (``signoff sim`` of the model bench at typical on the tree
-that became commit 190deb6), samples 5.58 pF, so the core's wires add about 40 fF
+core in its lists (``make leaves-compare BENCH=model CORNER=typical
+SAMPLES=0``, run on the tree that became commit 190deb6), samples 5.58 pF, so the core's wires add about 40 fF
 with the devices that they reach. About 5.1 pF of it are the 512 units. The
 sampling pedestal that the same deck measures is 54, 27 and 123 uV at
 typical, slow_cold and fast_hot on the core.
@@ -184,5 +184,5 @@ of it, and the model's weights deck, which the project writes itself, now
 drops its own copy of every cell that the corner's netlist defines.
 
 Design failures met while assembling the core are in doc/failures:
-core-schematic-includes, core-shield-wide-space, bitswitch-abutted-bp and
-weights-op-output-latch.
+core-schematic-includes, core-shield-wide-space, bitswitch-abutted-bp,
+core-ibias-over-bias-fault and weights-op-output-latch.

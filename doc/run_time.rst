@@ -51,16 +51,19 @@ Analog core
 
 The core's flat extraction holds the same devices as its leaves' and about
 the same number of capacitors (1688 against 1700 in the leaves' own
-extractions), so the converter costs about the same a cycle. convert at
+extractions), yet the converter costs 5 to 9% more a cycle on it. convert at
 typical, run side by side with six other single-threaded runs on the 8-core
 machine, took 385 s of CPU on the core's extraction and 367 s on the leaves'
-(``signoff sim`` of signoff/baira.toml and of a copy without baira_analog in
-its lists), 5.1 and 4.8 s a cycle; the core's wires cost about 5%. One offset
+(``make leaves-compare BENCH=convert CORNER=typical SAMPLES=0``, which runs
+signoff/baira.toml and a copy without baira_analog in its lists), 5.1 and
+4.8 s a cycle. One offset
 run without mismatch on the core took 65, 65 and 71 s at typical, slow_cold
-and fast_hot in the same conditions. signoff/analog.toml adds its DRC, LVS
+and fast_hot in the same conditions (``signoff sim signoff/analog.toml offset
+--corner ...``). signoff/analog.toml adds its DRC, LVS
 and extraction of the core and its leaves, the three offset runs and two
 LVS faults. Four offset samples at typical, run side by side on the core and
-on the leaves, took 275 and 252 s together, 9% more on the core.
+on the leaves (``make leaves-compare BENCH=offset CORNER=typical
+SAMPLES=4``), took 275 and 252 s together, 9% more on the core.
 
 In the clean-clone CI run of commit 96aa821 the convert bench took 4.28, 4.01
 and 4.26 s a cycle at typical, slow_cold and fast_hot, inside the plan's
@@ -68,7 +71,9 @@ and 4.26 s a cycle at typical, slow_cold and fast_hot, inside the plan's
 about 6. The run of commit 190deb6 before it, with the same circuits, took
 181.9 CPU minutes; its offset runs alone took 57.8 CPU minutes against 49.0,
 which is the machine's speed, so the total lies within a few percent of the
-plan's 180 and has no margin for more converter runs.
+plan's 180 and has no margin for more converter runs. The run of commit
+2734c70, which changes documents only, took 177.8 CPU minutes with the same
+figures.
 
 The plan asked for a saving of about 25 CPU minutes on the converter runs
 before the core was added. The truncation tolerance below is that saving:

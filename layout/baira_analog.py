@@ -9,6 +9,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 from kit import METAL1, METAL2, METAL3, METAL4, METAL5, NWELL  # noqa: E402
+from baira_bitswitch import BUSES  # noqa: E402
 
 BUILD = Path(__file__).resolve().parent.parent / "build" / "gds"
 
@@ -31,9 +32,13 @@ LATCH_X = PREAMP_X + 72.0
 
 # top-plate routes come down on TopMetal2 onto the sampler's TOPP and TOPN exits
 ROUTE_X = SAMPLER_X + 8.235
+# both routes leave where both bars still run, so their shapes mirror exactly
 ROUTE_START = 137.765
+# TopMetal2 at its minimum width (TM2.a): the least capacitance that carries no current
 ROUTE_WIDTH = 2.0
+# the preamplifier's inputs lie this far above and below the axis
 LANDING = 11.62
+# a shield 1 um wider each side than its route hides the route from what crosses under it
 SHIELD_MARGIN = 1.0
 
 # bitswitch row and the channel under it
@@ -53,10 +58,11 @@ CORE_LEFT, CORE_BOTTOM = -36.0, -47.5
 TRUNK = {"BP8": -5.235, "BP6": -4.535, "BP4": -3.835, "BP2": -3.135, "BP0": -2.435,
          "BP7": 149.565, "BP5": 150.265, "BP3": 150.965, "BP1": 151.665, "BPD": 152.365}
 TRUNK_END = -5.25
+# 0.8 um tracks at a 1.6 um pitch keep a group's track under 10 ohm against its switch
 BP_TRACKS = [-7.0, -8.6, -10.2, -11.8]
 BP_LANDING = ROW_Y + 24.0
 
-# control channel under the row, Metal3 tracks from the top down
+# control channel under the row, 0.4 um Metal3 tracks at the wide-metal space from the top down
 CHANNEL = {"SIN": -41.0, "SINB": -41.8, "REFB": -42.6, "REF": -43.4, "VINN": -44.2, "VCM": -45.0,
            "IBIAS": -45.8}
 SWITCH_PINS = {"SIN": 0.4, "SINB": 0.95, "HI": 1.6, "REFB": 2.2}
@@ -64,7 +70,13 @@ SWITCH_PINS = {"SIN": 0.4, "SINB": 0.95, "HI": 1.6, "REFB": 2.2}
 # vertical lines of the comparator column, Metal2
 COLUMN = {"VDDA": 154.5, "VSS": 155.5, "VCM": 159.0, "TOP": 160.5, "SIN": 177.0, "VINN": 177.7,
           "VRL": 178.4, "BN": 179.1, "REF": 179.8, "SINB": 180.5, "PDA": 181.2, "IBIAS": BIAS_X + 1.0}
+# the supply buses pass clear of the preamplifier, which reaches 14.1 um from the axis
 SUPPLY_BUS = 20.0
+
+# sampler pins on its right edge, height over the axis and metal; bias pins over its origin
+SAMPLER_LINES = {"SINB": (2.5, METAL1), "REF": (-1.1, METAL1), "BN": (-1.95, METAL2),
+                 "VRL": (-2.6, METAL2), "VINN": (-3.25, METAL2), "SIN": (-6.15, METAL1)}
+BIAS_PDA_Y, BIAS_IBIAS_Y = 0.9, 0.3
 
 
 class Core:
@@ -159,16 +171,15 @@ def draw_comparator(core):
         core.stack(LATCH_X + 4.65, AXIS + sign * 9.4, METAL2, METAL4)
 
     # sampler lines: a stub right from each pin, then down the column
-    for name, y, layer in (("SINB", 2.5, METAL1), ("REF", -1.1, METAL1), ("BN", -1.95, METAL2),
-                           ("VRL", -2.6, METAL2), ("VINN", -3.25, METAL2), ("SIN", -6.15, METAL1)):
+    for name, (y, layer) in SAMPLER_LINES.items():
         x = COLUMN[name]
         core.hline(layer, AXIS + y, SAMPLER_X + 12.8, x + 0.1, 0.16 if layer == METAL1 else 0.2)
         if layer == METAL1:
             core.stack(x, AXIS + y, METAL1, METAL2)
-    core.hline(METAL2, BIAS_Y + 0.9, COLUMN["PDA"] - 0.15, BIAS_X + 0.3, 0.2)
+    core.hline(METAL2, BIAS_Y + BIAS_PDA_Y, COLUMN["PDA"] - 0.15, BIAS_X + 0.3, 0.2)
     # IBIAS leaves the bias clear of its switch, whose gates its own fault ties on Metal2 and Metal3
-    core.stack(BIAS_X + 2.15, BIAS_Y + 0.3, METAL1, METAL2)
-    core.hline(METAL2, BIAS_Y + 0.3, COLUMN["IBIAS"], BIAS_X + 2.15, 0.2)
+    core.stack(BIAS_X + 2.15, BIAS_Y + BIAS_IBIAS_Y, METAL1, METAL2)
+    core.hline(METAL2, BIAS_Y + BIAS_IBIAS_Y, COLUMN["IBIAS"], BIAS_X + 2.15, 0.2)
 
     # top and vcm reach the sampler's left edge
     core.stack(COLUMN["TOP"], AXIS, METAL1, METAL2)
@@ -263,7 +274,7 @@ def draw_row(core):
 
     # buses across the gap over the non-overlap cell, on Metal5
     left_end, right_start = LEFT_X + 5 * SWITCH_W, RIGHT_X
-    for low, high in ((7.4, 8.9), (9.2, 10.7), (11.0, 12.5)):
+    for low, high in (BUSES[name] for name in ("VRL", "VREFH", "VINP")):
         y = ROW_Y + (low + high) / 2
         core.hline(METAL3, y, left_end - 0.4, left_end + 0.6, high - low)
         core.hline(METAL3, y, right_start - 0.6, right_start + 0.4, high - low)
@@ -273,10 +284,12 @@ def draw_row(core):
 
     # reference selector to VREFH, and VINP and VRL over it to the core's left edge
     gap = REFSEL_X + 22.6
-    core.box(METAL3, gap - 0.2, ROW_Y + 5.6, gap + 2.0, ROW_Y + 10.7)
-    core.box(METAL3, gap - 0.2, ROW_Y + 9.2, LEFT_X + 0.4, ROW_Y + 10.7)
+    vrefh_low, vrefh_high = BUSES["VREFH"]
+    core.box(METAL3, gap - 0.2, ROW_Y + 5.6, gap + 2.0, ROW_Y + vrefh_high)
+    core.box(METAL3, gap - 0.2, ROW_Y + vrefh_low, LEFT_X + 0.4, ROW_Y + vrefh_high)
     core.label(METAL3, "VREFH", gap + 1.0, ROW_Y + 8.0)
-    for name, (low, high), x, height in (("VRL", (7.4, 8.9), -7.5, 15.8), ("VINP", (11.0, 12.5), -6.5, 17.8)):
+    for name, x, height in (("VRL", -7.5, 15.8), ("VINP", -6.5, 17.8)):
+        low, high = BUSES[name]
         core.box(METAL3, x - 0.4, ROW_Y + low, LEFT_X + 0.4, ROW_Y + high)
         core.stack(x, ROW_Y + (low + high) / 2, METAL3, METAL4)
         core.vline(METAL4, x, ROW_Y + (low + high) / 2, ROW_Y + height, 0.4)
@@ -317,8 +330,10 @@ def draw_column(core, row_end):
     core.stack(COLUMN["VSS"], -5.5, METAL2, METAL5)
 
     # VRL from the row's bus to the sampler
-    core.hline(METAL3, ROW_Y + 8.15, row_end - 0.4, COLUMN["VRL"] + 0.2, 1.5)
-    core.stack(COLUMN["VRL"], ROW_Y + 8.15, METAL2, METAL3)
+    vrl_low, vrl_high = BUSES["VRL"]
+    vrl = ROW_Y + (vrl_low + vrl_high) / 2
+    core.hline(METAL3, vrl, row_end - 0.4, COLUMN["VRL"] + 0.2, vrl_high - vrl_low)
+    core.stack(COLUMN["VRL"], vrl, METAL2, METAL3)
 
     # BN from the array's bar under the TOPN shield
     core.stack(146.0, -3.385, METAL3, METAL4)
@@ -327,13 +342,14 @@ def draw_column(core, row_end):
     core.label(METAL3, "BN", 160.0, -3.385)
 
     # column lines: down to their channel track, or to the core's bottom edge
-    ends = {"VRL": ROW_Y + 8.15, "BN": -3.385}
+    ends = {"VRL": vrl, "BN": -3.385}
     for name, x in COLUMN.items():
         if name in ("VDDA", "VSS"):
             continue
-        top = {"TOP": AXIS, "VCM": AXIS, "PDA": BIAS_Y + 0.9, "IBIAS": BIAS_Y + 0.3}.get(name)
-        if top is None:
-            top = AXIS + {"SINB": 2.5, "REF": -1.1, "BN": -1.95, "VRL": -2.6, "VINN": -3.25, "SIN": -6.15}[name]
+        if name in SAMPLER_LINES:
+            top = AXIS + SAMPLER_LINES[name][0]
+        else:
+            top = {"TOP": AXIS, "VCM": AXIS, "PDA": BIAS_Y + BIAS_PDA_Y, "IBIAS": BIAS_Y + BIAS_IBIAS_Y}[name]
         if name in CHANNEL:
             bottom = CHANNEL[name]
             core.stack(x, bottom, METAL2, METAL3)

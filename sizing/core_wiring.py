@@ -255,23 +255,28 @@ def area_rows(width, height):
 
 # output
 
+HEADER = ["budget", "net", "other", "core", "leaves", "wires", "limit", "unit", "verdict"]
+
+
 def shown(value):
     return f"{value:.3f}" if isinstance(value, float) else str(value)
+
+
+def formatted(rows):
+    return [[shown(value) for value in row[:-1]] + ["met" if row[-1] else "missed"] for row in rows]
 
 
 def write_table(rows, out):
     with open(out, "w", newline="") as handle:
         handle.write(GENERATED + "\n")
         writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["budget", "net", "other", "core", "leaves", "wires", "limit", "unit", "verdict"])
-        for row in rows:
-            writer.writerow([shown(value) for value in row[:-1]] + ["met" if row[-1] else "missed"])
+        writer.writerow(HEADER)
+        writer.writerows(formatted(rows))
 
 
 def print_table(rows):
-    header = ["budget", "net", "other", "core", "leaves", "wires", "limit", "unit", "verdict"]
-    text = [header] + [[shown(value) for value in row[:-1]] + ["met" if row[-1] else "missed"] for row in rows]
-    widths = [max(len(line[index]) for line in text) for index in range(len(header))]
+    text = [HEADER] + formatted(rows)
+    widths = [max(len(line[index]) for line in text) for index in range(len(HEADER))]
     for line in text:
         print("  ".join(field.ljust(width) for field, width in zip(line, widths)).rstrip())
     missed = sum(not row[-1] for row in rows)

@@ -58,20 +58,20 @@ def test_a_budget_net_missing_from_the_core_fails():
         core_wiring.budget_rows(core, leaves, nets)
 
 
+def edited_core(folder, old, new):
+    core = folder / "baira_analog.spice"
+    core.write_text((CASES / "baira_analog.spice").read_text().replace(old, new))
+    return core
+
+
 def test_a_leaf_joined_to_a_net_the_core_lacks_fails(tmp_path):
-    text = (CASES / "baira_analog.spice").read_text().replace("xcomp_outp", "xcomp_out")
-    core = tmp_path / "baira_analog.spice"
-    core.write_text(text)
     with pytest.raises(core_wiring.WiringError, match="xcomp_outp"):
-        measure(core)
+        measure(edited_core(tmp_path, "xcomp_outp", "xcomp_out"))
 
 
 def test_an_unread_capacitor_fails(tmp_path):
-    text = (CASES / "baira_analog.spice").read_text().replace("0.12f", "lots")
-    core = tmp_path / "baira_analog.spice"
-    core.write_text(text)
     with pytest.raises(core_wiring.WiringError, match="lots"):
-        measure(core)
+        measure(edited_core(tmp_path, "0.12f", "lots"))
 
 
 def test_a_missing_leaf_extraction_fails(tmp_path):

@@ -216,9 +216,14 @@ agreement 36.6, against 49.0 and 39.3 here, so the machine's speed alone
 moves the total by about 5%, and the run stays near the
 plan's 180 with little to spare.
 
+The whole `.ci/run` on a clean clone of commit 2734c70, which changes only
+the documents and pending rows from the run of 96aa821, was green with the
+same figures in 2110 s and 177.8 CPU minutes (176.1 user and 1.8 system).
+
 The core costs more than its leaves did. Four offset samples at typical, run
-side by side on the core and on the leaves with estimated wires, took 275 and
-252 s together, 9% more on the core; the convert bench took 15.9 CPU minutes
+side by side on the core and on the leaves alone, without the wires between them (`make
+leaves-compare BENCH=offset CORNER=typical SAMPLES=4`), took 275 and 252 s
+together, 9% more on the core; the convert bench took 15.9 CPU minutes
 here against 16.5 in the CI run of commit 5c2319e, on the leaves, and the
 offset runs 49.0 against 47.2. The plan's saving of about 25 CPU minutes on
 the converter runs is the truncation tolerance, taken before the core (the
@@ -264,7 +269,8 @@ refsel.toml and bitswitch.toml) and then the analog core (signoff/analog.toml),
 as CI does. `make core LEAF=baira_bias` redraws one leaf and then the core,
 which holds a copy of every leaf, as the build step of a leaf's fault does, and
 `make core-budget` writes the table of the wires between the core's cells from
-its extraction less its leaves'. `make netlists` rewrites the
+its extraction less its leaves'. `make leaves-compare BENCH=... CORNER=...
+SAMPLES=...` runs one bench on the core and, side by side, on its leaves alone. `make netlists` rewrites the
 generated schematics of the array and of the bitswitch sizes.
 
 The model, the logic and the flow have targets of their own:
