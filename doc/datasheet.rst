@@ -69,7 +69,8 @@ Pins
    * - PD
      - digital in
      - VDDD levels
-     - 1 puts the macro in power-down and clears the logic
+     - 1 puts the macro in power-down and clears the logic. Must be 1 while
+       VDDA and VDDD come up (section Power-up)
    * - RANGE_MODE[1:0]
      - digital in
      - VDDD levels, static
@@ -221,6 +222,27 @@ with the others by the convert bench, so no word needs to be discarded.
    PD, VALID, the cycle mean of the VDDA current, the bias node and both top
    plates around a release at 0.5 us (design deck wake_waveform of the design
    configuration, typical, the analog core extracted).
+
+Power-up
+--------
+
+PD must be high while VDDA and VDDD come up, and must stay high until both
+supplies are within their operating range. PD is the only clear of the SAR
+logic, whose registers come up in any state. The clear is asynchronous and
+needs no clock, so a PD that rises with VDDD holds the logic cleared and its
+outputs at their power-down levels through the ramp. The release then
+follows the wake-up above, and the first word after it is right. No bench
+of this datasheet ramps either supply, so the draw during the ramp is not
+characterised.
+
+A PD that stays low from power-up lets the sequencer start from whatever
+state its registers took. VALID can then mark words that no conversion
+produced. From a reading of the logic source (rtl/baira_sar.sv), not from a
+simulation, VALID can be high from power-up until the third rising edge of
+CLK and can pulse once more, on the 18th rising edge at the latest, and
+every word from the next conversion on is right. A system that never powers
+the macro down must therefore still pulse PD high once after the supplies
+are up, before it takes any word.
 
 Supplies and loading
 --------------------
