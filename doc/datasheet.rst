@@ -230,19 +230,15 @@ PD must be high while VDDA and VDDD come up, and must stay high until both
 supplies are within their operating range. PD is the only clear of the SAR
 logic, whose registers come up in any state. The clear is asynchronous and
 needs no clock, so a PD that rises with VDDD holds the logic cleared and its
-outputs at their power-down levels through the ramp. The release then
-follows the wake-up above, and the first word after it is right. No bench
-of this datasheet ramps either supply, so the draw during the ramp is not
+outputs at their power-down levels through the ramp. No bench of this
+datasheet ramps either supply, so the draw during the ramp is not
 characterised.
 
 A PD that stays low from power-up lets the sequencer start from whatever
-state its registers took. VALID can then mark words that no conversion
-produced. From a reading of the logic source (rtl/baira_sar.sv), not from a
-simulation, VALID can be high from power-up until the third rising edge of
-CLK and can pulse once more, on the 18th rising edge at the latest, and
-every word from the next conversion on is right. A system that never powers
-the macro down must therefore still pulse PD high once after the supplies
-are up, before it takes any word.
+state its registers took, and VALID can then mark words that no conversion
+produced (the SAR logic page, Power-down and release, gives for how long). A
+system that never powers the macro down must therefore still pulse PD high
+once after the supplies are up, before it takes any word.
 
 Supplies and loading
 --------------------

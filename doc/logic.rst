@@ -279,17 +279,16 @@ cycle 0 of the first conversion starts on the third rising edge after PD
 falls. The first word is therefore updated on the fifteenth rising edge after
 PD falls, 14 to 15 cycles (1.17 to 1.25 us) after it.
 
-PD is the only clear, and no register has a reset of its own, so PD must be
-high while VDDD comes up. The registers then come up cleared whatever state
-the supply left them in, and the outputs hold their power-down levels, which
-PD forces without a clock. If PD stays low from power-up instead, the
-sequencer runs from its power-up state. Read from the source, that state can
-leave VALID high until the synchroniser has passed the release (the third
-rising edge at the latest). A set busy flag with any of the sixteen counts
-then ends a conversion that the sequencer did not start, with VALID, on the
-18th rising edge at the latest. The conversion that starts on that edge is a
-whole one, and every word from it on is right. No bench runs the logic from an unknown state with
-PD low. The datasheet gives the rule to the user (Power-up).
+PD is the only clear, and no register has a reset of its own, which is why
+the datasheet requires PD high while the supplies come up (Power-up). If PD
+stays low from power-up instead, the sequencer runs from its power-up state.
+Read from the source and not simulated, that state can leave VALID high until
+the synchroniser has passed the release (the third rising edge at the
+latest). A set busy flag with any of the sixteen counts then ends a
+conversion that the sequencer did not start, with VALID, on the 18th rising
+edge at the latest. The conversion that starts on that edge is a whole one,
+and every word from it on is right. No bench runs the logic from an unknown
+state with PD low.
 
 Icarus runs the clear on a rising edge of pd. A deck that starts in
 power-down must raise PD after time zero, because a PD that is high from the
