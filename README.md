@@ -219,6 +219,19 @@ plan's 180 with little to spare.
 The whole `.ci/run` on a clean clone of commit 2734c70, which changes only
 the documents and pending rows from the run of 96aa821, was green with the
 same figures in 2110 s and 177.8 CPU minutes (176.1 user and 1.8 system).
+One on commit 4630e32, which changes no circuit, was green in 1917 s and
+166.6 CPU minutes (164.9 user and 1.7 system).
+
+The latest whole `.ci/run`, on a clean clone of commit 5801ee6, which changes
+only the documents, was green in 2591 s of wall time on 8 cores and 216.9 CPU
+minutes (214.7 user and 2.2 system). That is over the plan's 180, and about
+108 minutes of wall time on 2 cores against CI's stop at 120. The circuits and
+decks are those of 96aa821, and every bench took longer alike, timed from its
+folders' file times as above: convert 394 to 417 s a corner, convert_typical
+536 s, the offset runs 63.7 CPU minutes, the model bench 43.6 and the agreement
+52.1 (976 to 1093 s a corner). Only the comparator runs, 7.7 CPU minutes, took
+what they took before. The spread between these runs of the same circuits is
+therefore about 30%, and the budget is pending as ci_cpu_time.
 
 The core costs more than its leaves did. Four offset samples at typical, run
 side by side on the core and on the leaves alone, without the wires between them (`make
