@@ -231,7 +231,9 @@ folders' file times as above: convert 394 to 417 s a corner, convert_typical
 536 s, the offset runs 63.7 CPU minutes, the model bench 43.6 and the agreement
 52.1 (976 to 1093 s a corner). Only the comparator runs, 7.7 CPU minutes, took
 what they took before. The spread between these runs of the same circuits is
-therefore about 30%, and the budget is pending as ci_cpu_time.
+therefore about 30%, and the budget is pending as ci_cpu_time. The run's spec
+table, written out by doc/results_table.py, gives the datasheet's results
+table of 96aa821 figure for figure.
 
 The core costs more than its leaves did. Four offset samples at typical, run
 side by side on the core and on the leaves alone, without the wires between them (`make
